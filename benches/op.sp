@@ -24,9 +24,9 @@ bwindow_hi window_hi 0 v={nr_hi}
 save v(vdd) v(out) v(xdut.xamp.o1) v(xdut.xamp.xota.tail) v(xdut.xamp.xota.d1) v(xdut.xamp.xota.d7b)
 save v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
 save @m.xdut.xamp.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xota.xm7a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm7b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xamp.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
+save @m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xota.xm6b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
 
 foreach level 0.3 0.55
   alter vin dc = $level
@@ -51,12 +51,12 @@ foreach level 0.3 0.55
   let m1 = 1000*(vtail - vd1 - abs(@m.xdut.xamp.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m2 = 1000*(vtail - vo1 - abs(@m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m5 = 1000*(vsup - vtail - abs(@m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let m6 = 1000*(vout - abs(@m.xdut.xamp.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let m6 = 1000*(vout - abs(@m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   let m7a = 1000*(vsup - vout - abs(@m.xdut.xamp.xota.xm7a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m7b = 1000*(vsup - vd7b - abs(@m.xdut.xamp.xota.xm7b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let dvgs = 1000*(vo1 - vd1)
   let drop = 1000*(vd7b - vout)
-  let id6 = 1e6*@m.xdut.xamp.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+  let id6 = 1e6*(@m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xamp.xota.xm6b.msky130_fd_pr__nfet_01v8_lvt[id])
   let gm1 = 1e6*@m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
   if $level < 0.4
     echo "m1_headroom_mv = $&m1"

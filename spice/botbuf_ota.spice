@@ -13,11 +13,18 @@ xm1 d1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 
 xm2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matched to xm1
 
 * Mirror load
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ long for first-stage gain, 320 um2
-xm4 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ matched to xm3
+xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=4 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ W/L 30 keeps VGS low for the pair's headroom, long for gain
+xm4 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=4 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ matched to xm3
 
 * Second stage
-xm6 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.5 nf=8 ad=30.16 as=37.7 pd=210.32 ps=262.9 $ VGS within 25 mV of xm3 in fast mode, short for a small C1
+* In quiet mode xm10 opens the source of xm6b, so xm6a alone carries the 100 uA at the
+* density that both halves carry in fast mode. VGS6 then equals VGS3 within 5 mV in both
+* modes, which keeps o1 level with d1. An imbalance there gives the pair unequal gds, and
+* at low input in the fs corner, where the pair has the least VDS, that common-mode term
+* cost 4 to 10 dB of gain.
+xm6a out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9 $ VGS equal to xm3's at 100 uA, short for a small C1
+xm6b out o1 s6b vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9 $ matched to xm6a, fast mode only
+xm10 s6b quiet_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 25 ohm, 3 mV at 100 uA
 xm7a out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 units, 100 uA, both modes
 xm7b d7b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 units, 100 uA, fast mode
 
@@ -33,4 +40,5 @@ cw_tail tail vss 15f
 cw_d1 d1 vss 10f
 cw_o1 o1 vss 10f
 cw_d7b d7b vss 10f
+cw_s6b s6b vss 5f
 .ends botbuf_ota
