@@ -23,7 +23,7 @@ bnrlo nrlo 0 v={nr_lo}
 bnrhi nrhi 0 v={nr_hi}
 
 .control
-save v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.ng) v(xdut.xamp.xbias.sn) v(nrlo) v(nrhi)
+save v(vdd) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.ng) v(xdut.xamp.xbias.sn) v(nrlo) v(nrhi)
 
 * Start with every node at 0 V, so the zero-current state is where the core begins
 tran 20n 60u uic
@@ -32,9 +32,10 @@ let nr = v(xdut.xamp.xbias.nr)
 let injector_vgs = v(xdut.xamp.xbias.sn) - v(xdut.xamp.xbias.ng)
 let nr_lo = v(nrlo)
 let nr_hi = v(nrhi)
+let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt nr injector_vgs nr_lo nr_hi
+wrdata startup.txt nr injector_vgs nr_lo nr_hi supply
 echo "wrote startup.txt"
 .endc
 .end

@@ -1,1 +1,1 @@
-"""Botbuf measurements and behavioural model."""
+"""Botbuf measurements."""

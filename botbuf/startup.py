@@ -9,6 +9,26 @@ FINAL_TIME = 60e-6
 BAND = 0.01
 
 
+def read(path):
+    return wave.read(path, ["nr", "injector_vgs", "nr_lo", "nr_hi", "supply"])
+
+
+def final_state(table):
+    """v(nr) at 60 us, and the reason the core has not started, or None if it runs."""
+    time, nr = table["time"], table["nr"]
+    final = wave.at(time, nr, FINAL_TIME)
+    low = wave.at(time, table["nr_lo"], FINAL_TIME)
+    high = wave.at(time, table["nr_hi"], FINAL_TIME)
+    if not low < high:
+        raise wave.WaveError(f"bias window {low:.4g} to {high:.4g} V is empty")
+    if not low <= final <= high:
+        return final, f"v(nr) = {final:.4g} V at 60 us lies outside its window, {low:.4g} to {high:.4g} V"
+    injector = wave.at(time, table["injector_vgs"], FINAL_TIME)
+    if injector > 0:
+        return final, f"the start-up injector's VGS is {injector:.3f} V at 60 us, so it still conducts"
+    return final, None
+
+
 def bias_us(path):
     """Time in us after the ramp's end at which v(nr) last leaves 1% of its 60 us value, 0 if never.
 
@@ -16,31 +36,40 @@ def bias_us(path):
     injector still on, has not started within the run. It gets the whole time after the ramp, 50 us,
     which is a lower bound and fails the limit.
     """
-    table = wave.read(path, ["nr", "injector_vgs", "nr_lo", "nr_hi"])
-    time, nr = table["time"], table["nr"]
-    final = wave.at(time, nr, FINAL_TIME)
-    low = wave.at(time, table["nr_lo"], FINAL_TIME)
-    high = wave.at(time, table["nr_hi"], FINAL_TIME)
-    if not low < high:
-        raise wave.WaveError(f"bias window {low:.4g} to {high:.4g} V is empty")
-    not_started = (FINAL_TIME - RAMP_END) * 1e6
-
-    if not low <= final <= high:
-        print(f"startup: v(nr) = {final:.4g} V at 60 us lies outside its window, {low:.4g} to {high:.4g} V, "
-              f"so the core has not started and bias_us is at least {not_started:g}")
+    table = read(path)
+    final, dead = final_state(table)
+    if dead:
+        not_started = (FINAL_TIME - RAMP_END) * 1e6
+        print(f"startup: {dead}, so the core has not started and bias_us is at least {not_started:g}")
         return not_started
-    injector = wave.at(time, table["injector_vgs"], FINAL_TIME)
-    if injector > 0:
-        print(f"startup: the start-up injector's VGS is {injector:.3f} V at 60 us, so it still conducts "
-              f"and bias_us is at least {not_started:g}")
-        return not_started
-
-    exit_time = wave.last_exit(time, nr, final, BAND * final, RAMP_END)
+    exit_time = wave.last_exit(table["time"], table["nr"], final, BAND * final, RAMP_END)
     return (exit_time - RAMP_END) * 1e6
 
 
+def entry_vdd(path):
+    """Supply voltage at which v(nr) first comes within 1% of its 60 us value, or None for a core that has not started."""
+    table = read(path)
+    final, dead = final_state(table)
+    if dead:
+        return None
+    entry = wave.first_entry(table["time"], table["nr"], final, BAND * final)
+    if entry is None:
+        return None
+    return wave.at(table["time"], table["supply"], entry)
+
+
+def figures(path):
+    result = {"bias_us": bias_us(path)}
+    supply = entry_vdd(path)
+    if supply is None:
+        print("startup: the core has not started, so entry_vdd is not printed")
+    else:
+        result["entry_vdd"] = supply
+    return result
+
+
 def main():
-    return wave.post("startup", lambda path: {"bias_us": bias_us(path)})
+    return wave.post("startup", figures)
 
 
 if __name__ == "__main__":

@@ -80,6 +80,21 @@ def last_exit(time, values, final, band, start):
     return last
 
 
+def first_entry(time, values, final, band):
+    """The first time at which the values come within final +- band, interpolated at the band's edge, or None."""
+    if band <= 0:
+        raise WaveError("the settling band must be positive")
+    for index, value in enumerate(values):
+        if abs(value - final) > band:
+            continue
+        if index == 0:
+            return time[0]
+        before, after = values[index - 1] - final, value - final
+        edge = band if before > 0 else -band
+        return time[index - 1] + (edge - before) / (after - before) * (time[index] - time[index - 1])
+    return None
+
+
 def post(name, measure):
     """Run a bench's post script: read NAME.txt from $SIGNOFF_DIR and print its figures, or an Error line.
 

@@ -4,9 +4,11 @@ import math
 from pathlib import Path
 
 HERE = Path(__file__).parent
-HEADER = ["time", "nr", "injector_vgs", "nr_lo", "nr_hi"]
+HEADER = ["time", "nr", "injector_vgs", "nr_lo", "nr_hi", "supply"]
 FINAL = 0.070
 LOW, HIGH = 0.056, 0.084
+SUPPLY = 1.8
+RAMP_END = 10e-6
 
 
 def write(name, rows):
@@ -17,8 +19,13 @@ def write(name, rows):
     print(f"wrote {name}, {len(rows)} rows")
 
 
+def ramp(time):
+    return SUPPLY * min(time / RAMP_END, 1.0)
+
+
 def piecewise(points, injector_off=12e-6, injector_on=0.5, injector_final=-0.65):
-    return [(time, nr, injector_on if time < injector_off else injector_final, LOW, HIGH) for time, nr in points]
+    return [(time, nr, injector_on if time < injector_off else injector_final, LOW, HIGH, ramp(time))
+            for time, nr in points]
 
 
 def exponential(tau=1e-6):
@@ -38,7 +45,8 @@ def main():
         (0, 0), (10e-6, 0), (11e-6, 0.070), (12e-6, 0.080), (13e-6, 0.070),
         (14e-6, 0.070), (15e-6, 0.063), (16e-6, 0.070), (60e-6, 0.070)]))
 
-    # Core that follows the ramp and is already settled at 10 us
+    # Core that follows the ramp and is already settled at 10 us; it comes within 1% (0.0693 V) at
+    # 7.991 us, where the ramp stands at 1.438 V
     write("startup_flat.txt", piecewise([
         (0, 0), (5e-6, 0.0), (8e-6, 0.0695), (10e-6, 0.0702), (30e-6, 0.0699), (60e-6, 0.070)], injector_off=8e-6))
 
