@@ -69,16 +69,18 @@ the design machines. Its last line is the verdict, and only SIGNOFF PASS is sign
 SIGNOFF OPEN means that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints after every run.
 
-Set up the Python environment, then run every check as CI does:
+On a fresh machine, two commands do all the set-up and run the work:
 
 ```
-make venv
+make sim
 make test
 ```
 
-`make test` runs the measurement tests, regenerates the mode decoder's netlist from its RTL,
-and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs
-and then calls `make test`.
+`make sim` runs the main job, the whole buffer's function bench at tt, and prints its figures.
+`make test` is what CI runs. It sets up its own Python environment, runs the measurement
+tests, regenerates the mode decoder's netlist from its RTL, draws the core's GDS, and runs
+`signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and then
+calls `make test`.
 
 ## Working on the design
 
