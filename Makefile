@@ -4,8 +4,10 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
 
-.PHONY: all venv mode unit signoff pending test sim bench crossings clean
+.PHONY: all venv mode layout unit signoff pending test sim bench crossings clean
 
 all: mode
 
@@ -20,12 +22,16 @@ $(VENV)/.done: requirements.txt
 mode:
 	python3 scripts/gen_mode.py
 
+# Core layout: build/gds/botbuf_ota.gds, botbuf_ccomp.gds and botbuf_bias.gds
+layout:
+	$(PYTHON_EXE) layout/botbuf_core.py
+
 # Measurement and model tests
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration
-signoff: mode
+signoff: mode layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:
@@ -35,17 +41,17 @@ pending:
 test: unit signoff pending
 
 # Whole buffer's function bench at one corner
-sim: mode
+sim: mode layout
 	signoff sim signoff/botbuf.toml function --corner $(CORNER) --out build/sim
 
 # One bench at one corner: make bench BENCH=settle CORNER=ss_cold
-bench: mode
+bench: mode layout
 	signoff sim signoff/botbuf.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
 
 # Crossing corners, outside CI; the figures land in doc/crossings.txt
 CROSSINGS := ff_lowv_hot sf_cold sf_hot fs_cold fs_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
 CROSSING_BENCHES ?= op startup loopgain dcgain settle
-crossings: mode
+crossings: mode layout
 	scripts/crossings.sh "$(CROSSING_BENCHES)" "$(CROSSINGS)" > doc/crossings.txt
 	cat doc/crossings.txt
 

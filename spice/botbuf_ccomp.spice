@@ -32,8 +32,4 @@ xpq rz quiet_n plate vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 p
 * Only holds the plate at out, so no signal current flows. Up to 2.2 kohm at out = 1.1 V.
 xnf out quiet_n plate vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpf out quiet plate vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* Wire load
-cw_rz rz vss 10f
-cw_plate plate vss 15f
 .ends botbuf_ccomp
