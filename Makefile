@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python
 export PYTHON_EXE
 
-.PHONY: all venv mode layout unit signoff pending test sim bench crossings clean
+.PHONY: all venv mode layout picture unit signoff pending test sim bench crossings clean
 
 all: mode
 
@@ -25,6 +25,10 @@ mode:
 # Core layout: build/gds/botbuf_ota.gds, botbuf_ccomp.gds and botbuf_bias.gds
 layout:
 	$(PYTHON_EXE) layout/botbuf_core.py
+
+# Picture of the drawn core for the README
+picture: layout
+	$(PYTHON_EXE) scripts/render_layout.py build/gds doc/layout.png
 
 # Measurement and model tests
 unit: venv

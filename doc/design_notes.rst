@@ -9,7 +9,9 @@ Operating point and headroom
 
 The op bench prints each device's margin above saturation (VSD - VDSAT or VDS - VDSAT) and the
 mismatch of VGS6 against VGS3, in fast mode, at inp = 0.3 V (out = 0.6 V) and 0.55 V
-(out = 1.1 V). These are schematic runs of ``signoff sim signoff/botbuf.toml op --schematic``.
+(out = 1.1 V). These are schematic runs of ``signoff sim signoff/botbuf.toml op --schematic``,
+with the sizes that mend the fs-corner gain. The bench probes devices by their schematic
+names, so it runs on the schematic only.
 The crossings are in doc/crossings.txt.
 
 .. list-table::
@@ -20,33 +22,33 @@ The crossings are in doc/crossings.txt.
      - ss_cold
      - ff_hot
    * - M1 / M2 margin at inp = 0.3 V
-     - 393 / 387
-     - 530 / 508
-     - 256 / 269
+     - 419 / 417
+     - 550 / 533
+     - 287 / 301
    * - M5 margin at inp = 0.55 V
-     - 324
-     - 174
-     - 443
+     - 326
+     - 176
+     - 440
    * - M6 margin at out = 0.6 V
-     - 530
-     - 551
-     - 506
+     - 540
+     - 558
+     - 521
    * - M7b margin at out = 1.1 V
-     - 480
-     - 450
-     - 505
+     - 482
+     - 451
+     - 502
    * - M7b switch drop at out = 0.6 / 1.1 V
-     - 13 / 20
-     - 11 / 16
-     - 15 / 20
+     - 12 / 20
+     - 10 / 16
+     - 15 / 21
    * - VGS6 - VGS3 at out = 0.6 / 1.1 V
-     - 5.8 / -5.2
-     - 22.3 / 10.5
-     - -12.3 / -22.9
+     - 2.0 / -9.3
+     - 17.1 / 5.1
+     - -14.4 / -25.1
    * - gm1 (uS)
-     - 363
-     - 321
-     - 417
+     - 360
+     - 317
+     - 422
 
 Input pair in triode at ff_hot
 ------------------------------
@@ -162,9 +164,148 @@ fault is caught at the other four corners.
 Open-loop gain at the fs crossing at 85 C
 -----------------------------------------
 
-At the kit's fs section (fast PMOS, slow NMOS) with 1.7 V and 85 C, the gain figure reads
+At the kit's fs section (fast PMOS, slow NMOS) with 1.7 V and 85 C, the gain figure read
 56.3 dB in quiet mode and 60.1 dB in fast mode at out = 0.6 V, against the limit of 60 dB.
-The pair keeps only about 137 mV above VDSAT there, so its output conductance rises and the
-common-mode term of the closed-loop figure grows. A wider mirror with M6 matched to it gained
-45 mV of headroom in one trial but raised VGS6 - VGS3 to 23 mV and lowered the fast-mode
-figure to 53 dB, so it was not adopted. The case is open and listed.
+The op bench showed the pair 137 mV above VDSAT, where its gds is 7.4 uS against 2.8 uS at
+tt and changes fast with VDS. In quiet mode M6 carries half the current in the same width,
+so VGS6 and with it o1 sat 33 mV below d1, and M1 and M2 had gds of 7.4 and 5.6 uS. The
+closed-loop figure then carries the common-mode input times that difference, about 0.5% of
+the output, which alone limits it near 52 dB.
+
+Two trials failed first. A wider mirror alone (W/L 33 and 30) gave the pair 45 mV more
+headroom but left VGS6 above VGS3 in fast mode, and the fast-mode figure fell to 50 dB.
+Splitting M6 alone balanced both modes within 7 mV but kept the pair near triode, and both
+modes read 57.7 dB.
+
+The fix does both. M6 is two matched halves, and in quiet mode an NMOS switch (xm10) opens the
+source of one half, so the other carries 100 uA at the density of fast mode and VGS6 follows
+VGS3 in both modes. The mirror went from W/L 20 to 30 (120/4), and each M6 half to 200/0.5,
+so VGS3 and VGS6 fall by about 30 mV together. In a schematic run at fs_hot the pair keeps
+170 mV above VDSAT, o1 sits within 2 mV of d1 in both modes, and the figure reads 64.1 dB
+(lowest of both modes and three outputs). Over the five locked corners and nine crossings it
+is at least 64.0 dB. The fast-mode phase margin fell from 75.3 to 71.9 degrees at ff_hot,
+because the wider M6 loads o1, settling stays under 143 ns, and the stretch noise row rose
+from 25.69 to 26.19 nV/rtHz at ss_hot, because the wider mirror has more gm. The row stands
+in ``signoff/botbuf_crossings.toml`` at fs_hot, ff_lowv_hot and ss_lowrc_cold.
+
+Offset budget
+-------------
+
+The offset row reads v(out)/2 - v(inp), so it holds the OTA's input offset and half the
+divider's ratio error times the input. The budget below is computed from the kit's mismatch
+constants in its model files and the drawn sizes, not simulated. Each device's threshold
+sigma is A/sqrt(W L), and a matched pair differs by sqrt(2) times that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Constant and size
+     - Input-referred sigma (mV)
+   * - Input pair M1, M2
+     - pfet_01v8_lvt, 10.89 mV um, 96/2 each
+     - 1.11
+   * - Mirror M3, M4
+     - nfet_01v8_lvt, 5.456 mV um, 120/4 each, times gm3/gm1 = 503/355 at tt
+     - 0.50
+   * - Divider ratio at inp = 0.425 V
+     - res_high_po body 2.06% um over w l = 2 x 29.8 um, head 6.3% over sqrt(w) on about
+       160 ohm a unit, 0.29% a 5 kohm unit, four units a leg
+     - 0.44
+   * - Sum of squares
+     -
+     - 1.30
+
+The tail, M6 and M7 terms are divided by the first stage's gain and are left out. The
+30-sample mismatch run of the offset bench at tt reads a sigma of 1.13 mV on the schematic
+and 1.40 mV with the core extracted, both within the sampling spread of 30 samples (about
+13%) of the computed 1.30 mV.
+
+Layout
+======
+
+The notes below come from ``signoff run`` of the three analog configurations
+(``signoff/botbuf_ota.toml``, ``botbuf_ccomp.toml`` and ``botbuf_bias.toml``) and from
+``signoff extract`` while the blocks were drawn.
+
+Contact arrays off pitch
+------------------------
+
+KLayout reported licon.2 and ct.2, and Magic the same spacing rules, on the long sides of the
+tap rings. Each cut was snapped to the 5 nm grid on its own from an origin off the grid, so
+the pitch alternated between 0.335 and 0.345 um and some gaps fell to 0.165 um. The array's
+origin is now snapped once and every cut steps from it.
+
+Gate pads of short fingers
+--------------------------
+
+With l = 0.15 um fingers on a 0.44 um pitch (xm9, xm10 and the bank's switches), the met1
+pads of neighbouring gate vias sat 0.12 um apart (m1.2, met1.2). mos_row now joins the pads
+of neighbouring fingers on one net with met1 when the pitch is under 0.46 um.
+
+Metal around gate contacts
+--------------------------
+
+The gate pads' mcon rows stood 0.03 um inside the poly, which left the met1 around them 0.01
+to 0.035 um wide on short pads and at l = 1 and l = 5 (m1.5, met1.5). The mcon rows are now
+inset 0.08 um, which leaves at least 0.06 um of met1.
+
+Latch-up tap distance
+---------------------
+
+Magic's LU.2 and LU.3 require diffusion within 15 um of a tap. The 20 um mirror and 24 um pair
+fingers of the OTA, and the 16 um NMOS pair of the bias, reached beyond the guard rings. The
+OTA got a p-tap bar above each NMOS row and an n-tap column that splits its n-well, and the
+bias got a p-tap column between the strips of its NMOS pair. In the OTA the 120/4 mirror went
+into two rows of 15 um fingers (A B B A below, B A A B above) to keep every finger in reach.
+
+Implant spacing between rows
+----------------------------
+
+KLayout reported nsdm.1 between the bias pair's strips, 0.5 um apart, and lvtn.2 and nsdm.1
+between the OTA's mirror and xm6 rows, 0.6 um apart, because the implants reach beyond the
+diffusion. The bias strips are now 1.11 um apart with a tap column between them, and the OTA
+rows 0.75 um.
+
+Gate bus too close in the bias
+------------------------------
+
+After the bias mirror was redrawn in 4 um fingers its gate bus at y = 31.0 um came 0.08 um
+from the pull-up's vss gate bus (m2.2, met2.2). It moved to 31.2 um.
+
+Start-up net split in the bias
+------------------------------
+
+The bias block's first LVS run found sn in two pieces. The bus routine paired the start-up
+strip's nets with the wrong columns, so the sn bus ended at the s1 column. It now takes all
+three column nets and skips s1.
+
+MIM top plate counted against the bottom plate
+----------------------------------------------
+
+The extracted bank read 5% above the schematic (over 3.6 pF for Cc1 at ss_cold). Magic keeps
+capm and met3 on separate planes, so it counts a full met4 top plate over the met3 bottom
+plate straight through the capm, about 47 fF a unit, which the capm shields in silicon. The
+bank's units now reach their capm through three 1 um met4 strips, which leaves about 18 fF a
+unit. The bank's own rows allow -15% to +20% of nominal for the MIM spread and this wiring.
+
+Bias current low with narrow or folded devices
+----------------------------------------------
+
+The first bias layout split the 8/1 mirror into 2 um fingers and folded the resistor in two,
+and the copied unit current read 4.94 uA at ss_cold against the 6 uA floor. The kit bins the
+lvt PMOS by finger width (3 to 5, 5 to 7 and over 7 um), and every load on vbp is an 8 um
+finger, so a narrower mirror copies less. Each fold of the resistor also adds a head of about
+300 ohm. The resistor went back to one straight body. To draw the mirror interdigitated, its
+devices are now two 4/1 fingers each, written finger by finger in the schematic, because
+ngspice bins a device with nf = 2 on its whole width and simulated it 13% high. The 4 um
+fingers copy about 0.9 times their current into 8 um loads, so xr was cut from 21.3 to
+19.8 um, which gives 10.09, 6.69 and 15.17 uA at tt, ss_cold and ff_hot on the schematic.
+
+Neighbours of the OTA in its own configuration
+----------------------------------------------
+
+The OTA's gain row needs the bias, bank, divider and mode decoder beside it. signoff refused
+neighbours listed as cells with an empty layout, so the undrawn divider and decoder come in
+through ``[spice] include``, and the drawn bias and bank are listed as cells and simulated
+from their extraction.

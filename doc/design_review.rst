@@ -112,3 +112,46 @@ run or test that covers it now. A case marked "pending" is listed in ``signoff/p
      - gain_db is the lowest over both modes and out = 0.6, 0.85 and 1.1 V, and quiet mode
        was designed to the 64 dB target (66.7 dB at ss_cold in a schematic run).
      - row open_loop_gain at every corner
+
+Review of the first cut
+-----------------------
+
+The schematic that met every binding row at the five locked corners was read again with its
+netlists, waveforms and the crossing runs. Each case below was repaired, and the last column
+names the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Case
+     - Repair
+     - Covered by
+   * - F1
+     - Open-loop gain at the fs crossing at 1.7 V and 85 C read 56.3 dB in quiet mode at
+       out = 0.6 V, because the pair sat 137 mV above VDSAT and o1 sat 33 mV below d1.
+     - M6 split into halves, one switched off in quiet mode, and the mirror widened to
+       120/4, so the pair keeps 170 mV and o1 follows d1 in both modes (design notes).
+     - ``signoff run signoff/botbuf_crossings.toml`` in CI: open_loop_gain, both phase
+       margins, startup and both settling rows at fs_hot, ff_lowv_hot and ss_lowrc_cold
+   * - F2
+     - startup read 0 us at every corner, because the bias settles before the ramp ends,
+       so the figure showed no margin.
+     - The startup bench records the supply, and its post script prints entry_vdd, the
+       supply at which v(nr) first comes within 1% of its final value.
+     - tests/test_startup.py; the startup row of ``signoff run signoff/botbuf.toml``
+   * - F3
+     - The README named ``make venv`` as a set-up step.
+     - The README names ``make sim`` and ``make test``, and ``make test`` sets up its own
+       environment.
+     - ``.ci/run`` on a clean clone
+   * - F4
+     - The package's title line named a behavioural model that does not exist yet.
+     - The title names what the package holds, the measurements.
+     - reading of botbuf/__init__.py
+   * - F5
+     - Start-up and fast-mode phase margin were judged only at nominal matching.
+     - Rows startup_mismatch (16 samples at ss_cold and ff_hot) and
+       phase_margin_fast_mismatch (16 samples at ff_hot), every sample holding.
+     - ``signoff run signoff/botbuf.toml`` in CI

@@ -3,24 +3,30 @@
 .subckt botbuf_bias vdd vss vbp
 
 * PMOS mirror
-* Both are the unit source that every vbp load copies (8/1 lvt, 10 uA at tt).
-xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each side is two 4/1 fingers, drawn A B B A between dummies and written here finger
+* by finger, so that the schematic bins them as the layout does. The loads on vbp are
+* 8 um fingers, in the next model bin, and copy about 0.9 times the mirror's current,
+* so xr is cut to put 10 uA in a load unit at tt.
+xm3a vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xm4b ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * NMOS pair, K = 4
 * W/L = 4 puts the pair near weak inversion, so the current tracks 1/R and moves
 * only 0.69x to 1.43x of tt over the corners. 64 um2 a unit holds the pair's offset
 * to 0.5 mV, under 1% of v(nr). The regular device matches better than the lvt one
-* and costs no headroom, since M2's gate is not in the stack.
+* and costs no headroom, since M2's gate is not in the stack. The xm2 units share their
+* drain columns in pairs.
 xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2a vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2b vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2c vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2d vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2a vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xm2b vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xm2c vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xm2d vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=32.58
 
 * Source resistor
 * 7.3 kohm at tt sets 10 uA with v(nr) = 73 mV
-xr nr vss vss sky130_fd_pr__res_high_po w=1 l=21.3
+xr nr vss vss sky130_fd_pr__res_high_po w=1 l=19.8
 
 * Start-up
 * The pull-up is two long lvt devices in series with their gates on vss, under 1 uA at
@@ -36,8 +42,4 @@ xinj vbp sn ng vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * 1 pF holds vbp to vdd against gate kicks from the loads. The met3 plate (c1) is on vdd.
 xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* Wiring
-cw_ng ng vss 10f
-cw_nr nr vss 5f
-cw_sn sn vss 3f
 .ends botbuf_bias

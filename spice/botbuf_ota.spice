@@ -35,10 +35,4 @@ xm7b d7b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92
 xm8 out quiet d7b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ carries the top of the out range
 xm9 out quiet_n d7b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the bottom of the out range
 
-* Wire load
-cw_tail tail vss 15f
-cw_d1 d1 vss 10f
-cw_o1 o1 vss 10f
-cw_d7b d7b vss 10f
-cw_s6b s6b vss 5f
 .ends botbuf_ota
