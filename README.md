@@ -30,37 +30,90 @@ the first stage's output, and the output recovers within about 0.5 us.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas,
-in the `signoff run signoff/botbuf.toml` that `.ci/run` made on a clean clone of this version.
-No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from
-the model. The offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise row is a
-stretch goal, printed and not binding. Rows without figures have no bench yet and stand in
-`signoff/pending`, as does every other open item.
+The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
+clean clone of commit d204e04, which holds the same circuits and layout as this version. The
+OTA, the compensation bank and the bias reference are simulated from their extracted layout
+(Magic, capacitance only). The divider and the mode decoder are not drawn and are simulated
+from their schematics, and the wires between blocks carry the estimated loads in
+`botbuf_amp`. signoff therefore marks these rows "met on the schematic". No figure comes from
+the model, which is not written yet. The offset is the sigma of 30 fixed-seed mismatch
+samples at tt. The noise row is a stretch goal, printed and not binding. Rows without figures
+have no bench yet and stand in `signoff/pending`, as does every other open item.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 1 % | 0.1379 |  |  |  |  | met |
-| function | <= 1 % | 0.1379 | 0.09706 | 0.155 | 0.1109 | 0.2819 | met |
-| open_loop_gain | >= 60 dB | 68.41 | 66.66 | 68.7 | 67.9 | 71.19 | met |
-| phase_margin_fast | >= 50 deg | 78.93 | 81.19 | 81.48 | 75.92 | 75.32 | met |
-| phase_margin_quiet | >= 50 deg | 89.88 | 89.15 | 91.03 | 88.31 | 89.72 | met |
-| settling_rise | <= 400 ns | 63.01 | 131.6 | 125.6 | 77.8 | 71.63 | met |
-| settling_fall | <= 400 ns | 98.71 | 150.6 | 146.7 | 74.04 | 81.01 | met |
-| startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met |
-| offset_sigma | <= 3 mV | 1.367 |  |  |  |  | met |
-| psrr | >= 45 dB | 70.18 | 68.74 | 68.64 | 72.07 | 72.05 | met |
-| supply_current | <= 500 uA | 278.9 |  |  |  |  | met |
-| noise | <= 25 nV/rtHz | 21.76 | 19.7 | 25.69 | 17.41 | 22.67 | missed (stretch) |
+| function_typical | <= 1 % | 0.0473 |  |  |  |  | met, core extracted |
+| function | <= 1 % | 0.0473 | 0.0817 | 0.0489 | 0.0441 | 0.1051 | met, core extracted |
+| open_loop_gain | >= 60 dB | 67.28 | 65.68 | 67.12 | 67.30 | 68.80 | met, core extracted |
+| phase_margin_fast | >= 50 deg | 74.44 | 76.34 | 76.72 | 71.66 | 71.23 | met, core extracted |
+| phase_margin_quiet | >= 50 deg | 87.76 | 86.71 | 88.63 | 86.63 | 88.02 | met, core extracted |
+| settling_rise | <= 400 ns | 103.8 | 153.2 | 81.5 | 81.9 | 80.9 | met, core extracted |
+| settling_fall | <= 400 ns | 108.8 | 105.0 | 118.1 | 86.2 | 87.5 | met, core extracted |
+| startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, core extracted |
+| offset_sigma | <= 3 mV | 1.40 |  |  |  |  | met, core extracted |
+| psrr | >= 45 dB | 70.05 | 68.53 | 68.48 | 71.92 | 71.82 | met, core extracted |
+| supply_current | <= 500 uA | 277.4 |  |  |  |  | met, core extracted |
+| noise | <= 25 nV/rtHz | 22.20 | 19.91 | 26.38 | 17.56 | 23.20 | missed at ss_hot (stretch) |
 | model_agreement | <= 15 % |  |  |  |  |  | not built (pending) |
 | logic_bench | <= 0 |  |  |  |  |  | not built (pending) |
 | flow_setup_slack | >= 0 ns |  |  |  |  |  | not built (pending) |
 | flow_hold_slack | >= 0 ns |  |  |  |  |  | not built (pending) |
 | flow_violations | <= 0 |  |  |  |  |  | not built (pending) |
 
-The verdict of that run is SIGNOFF OPEN: every failed item is on the list of open items.
-The crossing corners outside CI are in `doc/crossings.txt`. Open-loop gain misses its limit
-at one of them, the kit's fs section at 1.7 V and 85 C (56.3 dB in quiet mode at out = 0.6 V),
-and stands in `signoff/pending`.
+The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
+which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
+1.732 V at tt, 1.647 V at ss_cold, 1.627 V at ss_hot, 1.839 V at ff_cold and 1.820 V at
+ff_hot.
+
+The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
+samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
+and phase_margin_fast_mismatch at ff_hot (70.56 to 71.80 deg). `signoff/botbuf_crossings.toml`
+holds the binding rows at three crossing corners, with the core extracted:
+
+| Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
+|---|---|---|---|---|
+| open_loop_gain | >= 60 dB | 63.79 | 68.25 | 67.46 |
+| phase_margin_fast | >= 50 deg | 74.60 | 70.74 | 70.14 |
+| phase_margin_quiet | >= 50 deg | 89.65 | 87.40 | 85.21 |
+| settling_rise | <= 400 ns | 95.9 | 84.9 | 90.0 |
+| settling_fall | <= 400 ns | 106.5 | 91.1 | 92.4 |
+| startup | <= 10 us | 0 | 0 | 0 |
+
+The verdicts of that run are SIGNOFF OPEN for `signoff/botbuf.toml`, where every failed item is
+on the list of open items, and SIGNOFF PASS for the crossing configuration and the three block
+configurations. The other crossing corners are run on the schematic outside CI, and their
+results are in `doc/crossings.txt`.
+
+## Layout
+
+`layout/botbuf_core.py` draws the three core blocks with klayout.db from the kit's layers, and
+`make layout` writes them to `build/gds`. Each block sits in its own p-tap guard ring with its
+n-wells tied to vdd, and every port is labelled on metal in its top cell.
+
+![Core layout](doc/layout.png)
+
+| Block | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| botbuf_ota | 73.34 x 78.78 | 5778.1 | pair ABBA with dummies, mirror A B B A over B A A B, M5, M7a and M7b from one row of 8/1 unit fingers, M6 halves interdigitated |
+| botbuf_bias | 46.32 x 33.76 | 1563.8 | PMOS mirror A B B A in 4/1 fingers, NMOS pair D B B A B B D in one row |
+| botbuf_ccomp | 271.58 x 27.45 | 7454.9 | eleven 1 pF MIM units in one row, D C2 C2 C1 C2 C1 C2 C1 C2 C2 D |
+| Total | | 14796.8 | against 30000 um2 |
+
+The areas are the lvs figure CELL.area_um2 of the same CI run. Each block has its own
+configuration of kind analog (`signoff/botbuf_ota.toml`, `botbuf_ccomp.toml`,
+`botbuf_bias.toml`) at tt, ss_cold and ff_hot, which runs DRC in the kit's KLayout deck and in
+Magic's full rules, LVS with Magic and netgen, and one row on the block:
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| botbuf_ota | ota_gain, with the drawn bias and bank beside it | >= 60 dB | 67.28 | 65.68 | 68.80 |
+| botbuf_bias | unit_current, one 8/1 load unit | 6 to 16 uA | 10.09 | 6.69 | 15.17 |
+| botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.11 | 3.49 | 2.75 |
+| botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.28 | 10.42 | 8.21 |
+
+Two planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
+schematic and the layout must fail the startup row, and a Cc1 unit drawn onto the Cc2 rail
+must fail LVS of the bank. `make picture` renders `doc/layout.png` from the GDS.
 
 ## Sign-off
 
@@ -87,9 +140,11 @@ calls `make test`.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole buffer's function bench at tt, printing its figures |
-| `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner |
+| `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner, with the core extracted (the op bench probes devices by their schematic names, so run it with `signoff sim signoff/botbuf.toml op --schematic`) |
 | `make crossings` | the op, startup, loopgain, dcgain and settle benches at the crossing corners, written to `doc/crossings.txt` |
 | `make mode` | the mode decoder's netlist from `rtl/botbuf_mode.sv` |
+| `make layout` | the core's GDS in `build/gds`, drawn by `layout/botbuf_core.py` with `$PYTHON_EXE` |
+| `make picture` | `doc/layout.png` from that GDS |
 
 The crossing corners (`corners/crossings.toml`) pair fast or slow transistors with the other
 supply, temperature and passive corners, and the kit's sf and fs sections. They run outside CI,
@@ -101,12 +156,13 @@ and their last results are committed in `doc/crossings.txt`.
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and `botbuf.spice` with the two top levels |
 | `rtl/` | the mode decoder in SystemVerilog |
+| `layout/` | the klayout.db script of the core, one module for each block and the shared device routines |
 | `benches/` | ngspice testbenches, one for each figure |
 | `botbuf/` | Python measurements that the benches' post scripts run |
-| `signoff/` | the sign-off configuration, its locked limits and the open items |
-| `scripts/` | the mode decoder's netlist generator and the crossing sweep |
+| `signoff/` | the sign-off configurations, the locked limits, the shared benches in `parts/` and the open items |
+| `scripts/` | the mode decoder's netlist generator, the crossing sweep and the layout picture |
 | `tests/` | measurement tests, their cases and the planted faults |
-| `doc/` | the design review, the design notes and the crossing results |
+| `doc/` | the design review, the design notes, the crossing results and the layout picture |
 
 The benches load the output with a kit MIM capacitor of 10.0 pF at nominal, which moves with
 the capacitor corner (11.2 pF at ss, 8.9 pF at ff), and drive the input through 1 kohm with
