@@ -25,7 +25,8 @@ xm2c vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=
 xm2d vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=32.58
 
 * Source resistor
-* 7.3 kohm at tt sets 10 uA with v(nr) = 73 mV
+* 6.5 kohm at tt sets 11.5 uA in the core with v(nr) = 75 mV, so an 8 um load unit
+* copies 10 uA
 xr nr vss vss sky130_fd_pr__res_high_po w=1 l=19.8
 
 * Start-up
