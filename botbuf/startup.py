@@ -36,35 +36,31 @@ def bias_us(path):
     injector still on, has not started within the run. It gets the whole time after the ramp, 50 us,
     which is a lower bound and fails the limit.
     """
-    table = read(path)
-    final, dead = final_state(table)
-    if dead:
-        not_started = (FINAL_TIME - RAMP_END) * 1e6
-        print(f"startup: {dead}, so the core has not started and bias_us is at least {not_started:g}")
-        return not_started
-    exit_time = wave.last_exit(table["time"], table["nr"], final, BAND * final, RAMP_END)
-    return (exit_time - RAMP_END) * 1e6
+    return figures(path)["bias_us"]
 
 
 def entry_vdd(path):
     """Supply voltage at which v(nr) first comes within 1% of its 60 us value, or None for a core that has not started."""
-    table = read(path)
-    final, dead = final_state(table)
-    if dead:
-        return None
-    entry = wave.first_entry(table["time"], table["nr"], final, BAND * final)
-    if entry is None:
-        return None
-    return wave.at(table["time"], table["supply"], entry)
+    return figures(path).get("entry_vdd")
 
 
 def figures(path):
-    result = {"bias_us": bias_us(path)}
-    supply = entry_vdd(path)
-    if supply is None:
+    """bias_us, and entry_vdd for a core that has started, from one read of the table."""
+    table = read(path)
+    time, nr = table["time"], table["nr"]
+    final, dead = final_state(table)
+    if dead:
+        not_started = (FINAL_TIME - RAMP_END) * 1e6
+        print(f"startup: {dead}, so the core has not started and bias_us is at least {not_started:g}")
         print("startup: the core has not started, so entry_vdd is not printed")
+        return {"bias_us": not_started}
+
+    result = {"bias_us": (wave.last_exit(time, nr, final, BAND * final, RAMP_END) - RAMP_END) * 1e6}
+    entry = wave.first_entry(time, nr, final, BAND * final)
+    if entry is None:
+        print("startup: v(nr) never comes within 1% of its final value, so entry_vdd is not printed")
     else:
-        result["entry_vdd"] = supply
+        result["entry_vdd"] = wave.at(time, table["supply"], entry)
     return result
 
 

@@ -26,7 +26,7 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell("botbuf_core_view")
     text_layer = layout.layer(235, 5)
-    x, y, row_height, placed = 0.0, 0.0, 0.0, []
+    placed = []
     for name in CELLS:
         path = source / f"{name}.gds"
         if not path.is_file():
@@ -61,7 +61,7 @@ def main():
     view.set_config("default-text-size", "3")
     view.set_config("text-color", "#000000")
     view.set_config("grid-visible", "false")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = top
     view.load_layer_props(str(properties))
     view.add_missing_layers()
