@@ -159,7 +159,7 @@ and their last results are committed in `doc/crossings.txt`.
 | `layout/` | the klayout.db script of the core, one module for each block and the shared device routines |
 | `benches/` | ngspice testbenches, one for each figure |
 | `botbuf/` | Python measurements that the benches' post scripts run |
-| `signoff/` | the sign-off configurations, the locked limits, the shared benches in `parts/` and the open items |
+| `signoff/` | the sign-off configurations, the locked limits, the shared benches and block corners in `parts/` and the open items |
 | `scripts/` | the mode decoder's netlist generator, the crossing sweep and the layout picture |
 | `tests/` | measurement tests, their cases and the planted faults |
 | `doc/` | the design review, the design notes, the crossing results and the layout picture |
