@@ -8,10 +8,10 @@ class WaveError(ValueError):
     """A table that is missing, empty or garbled."""
 
 
-def read(path, names):
-    """Read a table written with wr_singlescale and wr_vecnames, and return {name: [values]} with 'time' too.
+def read(path, names, scale="time"):
+    """Read a table written with wr_singlescale and wr_vecnames, and return {name: [values]} with the scale too.
 
-    Lines that begin with # are comments. Every name asked for must be a column, every row must hold one finite number a column, and time must rise.
+    Lines that begin with # are comments. Every name asked for must be a column, every row must hold one finite number a column, and the scale (time, or frequency for an AC table) must rise.
     """
     try:
         with open(path) as file:
@@ -21,7 +21,7 @@ def read(path, names):
     if len(lines) < 3:
         raise WaveError(f"{path} holds fewer than two rows")
     header, rows = [name.lower() for name in lines[0]], lines[1:]
-    wanted = ["time", *(name.lower() for name in names)]
+    wanted = [scale, *(name.lower() for name in names)]
     if missing := [name for name in wanted if name not in header]:
         raise WaveError(f"{path} has no column {', '.join(missing)}")
 
@@ -38,9 +38,9 @@ def read(path, names):
         for name in wanted:
             columns[name].append(values[header.index(name)])
 
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveError(f"{path} has a time column that does not rise")
+    steps = columns[scale]
+    if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise WaveError(f"{path} has a {scale} column that does not rise")
     return columns
 
 

@@ -68,3 +68,18 @@ def test_last_exit_falling_edge_and_settled_signal():
 def test_read_skips_comment_lines(tmp_path):
     (tmp_path / "t.txt").write_text("# generated\ntime v(a)\n0 1\n1e-9 2\n")
     assert wave.read(tmp_path / "t.txt", ["v(a)"])["v(a)"] == [1, 2]
+
+
+def test_read_frequency_scale(tmp_path):
+    table = write(tmp_path / "t.txt", ["frequency", "loop_db"], [(10, 60.5), (100, 60.1), (1000, 40.2)])
+    columns = wave.read(table, ["loop_db"], scale="frequency")
+    assert columns["frequency"] == [10, 100, 1000]
+    assert columns["loop_db"] == [60.5, 60.1, 40.2]
+    with pytest.raises(wave.WaveError, match="no column time"):
+        wave.read(table, ["loop_db"])
+
+
+def test_read_refuses_falling_frequency(tmp_path):
+    table = write(tmp_path / "t.txt", ["frequency", "loop_db"], [(100, 60.1), (10, 60.5)])
+    with pytest.raises(wave.WaveError, match="frequency column"):
+        wave.read(table, ["loop_db"], scale="frequency")
