@@ -51,6 +51,14 @@ let tph = 180/pi*cph(t)
 let f = real(frequency)
 let n = length(tdb)
 
+* Write the loop gain for plots
+let loop_db = tdb
+let loop_phase = tph
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.txt loop_db loop_phase
+echo "wrote loopgain.txt"
+
 * Find the unity-gain crossover
 let fc = 0
 let pm = 0
