@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python
 export PYTHON_EXE
 
-.PHONY: all venv mode layout picture unit signoff pending test sim bench crossings clean
+.PHONY: all venv mode layout picture plots records logic flow unit signoff pending test sim bench crossings clean
 
 all: mode
 
@@ -29,6 +29,22 @@ layout:
 # Picture of the drawn core for the README
 picture: layout
 	$(PYTHON_EXE) scripts/render_layout.py build/gds doc/layout.png
+
+# Datasheet curves in doc/plots, from their own runs in build/plots
+plots: venv mode layout
+	$(PYTHON) scripts/plot_datasheet.py
+
+# Model records in doc/model_records.txt: settling against load, gain error across the input
+records: venv mode layout
+	$(PYTHON) scripts/model_records.py
+
+# Mode decoder testbench in Icarus
+logic:
+	tests/logic/run.sh
+
+# Mode decoder through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # Measurement and model tests
 unit: venv

@@ -309,3 +309,142 @@ The OTA's gain row needs the bias, bank, divider and mode decoder beside it. sig
 neighbours listed as cells with an empty layout, so the undrawn divider and decoder come in
 through ``[spice] include``, and the drawn bias and bank are listed as cells and simulated
 from their extraction.
+
+Model
+=====
+
+``botbuf/model.py`` is the buffer's behavioural model, and ``botbuf/blocks.py`` runs the block
+simulations that give its parameters. The model bench (``botbuf/model_bench.py``, bench
+``model`` of ``signoff/botbuf.toml``) fits one parameter set about out = 1.1 V for the rising
+step and one about out = 0.6 V for the falling step, settles both on the model and on the
+settling bench's own deck, and prints their difference. The notes below come from runs of that
+bench with the core extracted, one corner at a time.
+
+First stage taken from a drive of inp alone
+-------------------------------------------
+
+The first fit took the first stage's transfer as the current into a held o1 over
+v(inp) - v(inn), with inp driven through 1 kohm and inn left at its operating point. The pair's
+gates couple through the tail by 0.18 pF, so a drive of inp also moves inn, and the closed loop
+rebuilt from those blocks missed the transistors' by 0.4 dB and 4 degrees at 10 MHz. The OTA
+is now measured as a five-port (inp, inn, o1, out, vbp) with every port held, its first stage
+from inn, and the coupling kept in the capacitance matrix. The rebuilt loop then equals the
+transistors' within 0.01 dB.
+
+Imaginary parts read as capacitances
+------------------------------------
+
+The capacitance matrix is the imaginary part of the OTA's Y-parameters at 1 MHz. Where a
+port's current is a delayed transconductance, that imaginary part is not a capacitor: the
+tail current that vbp sets reaches o1 through the mirror's lag and read as 2.6 pF. The
+entries from inp, inn and vbp into o1 and out are left out of the matrix, and the pair, tail
+and mirror equations carry those paths instead.
+
+Bias line moving with the output
+--------------------------------
+
+v(vbp) moves by 1.5 mV during the step at ss_cold, through M7's drain-gate capacitance, and
+M7's current and the tail's move with it. The transistor run with vbp held by 1 nF settled
+the fall in 128 ns instead of 105 ns. vbp is now a node of the model, with the bias block's
+output admittance, M7's and the tail's transconductance from it and M7's coupling from out.
+
+Mirror pace at low current
+--------------------------
+
+A mirror pole fixed at its quiescent frequency lagged too little when M1 turns off in the
+falling step and too much when it carries the whole tail in the rising one. M1's current now
+charges the mirror's diode node d1, whose current-voltage law comes from the first stage's DC
+sweep (v(xota.d1) against M1's current) and whose capacitance comes from the mirror's pole,
+so the pole follows the mirror current as the device does. The d1 node is a label of the
+drawn OTA, so the extraction keeps its name.
+
+Second stage read at one output level
+-------------------------------------
+
+With the second stage's current taken at one output level and a linear output conductance,
+the model's sink current at out = 0.6 V was 6.5 uA off at ss_cold. The second stage is now a
+surface over v(o1) and v(out), swept in 2 mV and 50 mV steps.
+
+Noise vector names cut short
+----------------------------
+
+ngspice's ``print all`` cuts vector names to 15 characters, so the devices' noise could not be
+told apart. The noise run writes an ASCII raw file instead, which keeps every name. The
+devices' whole noise must add up to the buffer's output noise within 2%, or the run fails.
+
+Model agreement at the slow corners
+-----------------------------------
+
+The row model_agreement holds the model's 0.1% settling time to 15% of the transistors' at
+every corner. It is met at tt, ff_cold and ff_hot and missed at ss_cold and ss_hot after the
+three attempts below. Each figure is settle_error_pct, the worse of rise and fall, from the
+model bench on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1. One parameter set about out = 0.85 V, one mirror pole at 45 degrees of lag
+     - 21.3
+     - 53.2
+     - 84.0
+     - 16.0
+     - 14.4
+   * - 2. A set for each edge about its final level, the second stage as a surface, vbp as
+       a node, two mirror poles fitted by least squares
+     - 17.4
+     - 36.1
+     - 26.6
+     - 7.7
+     - 5.5
+   * - 3. Pair, tail pole and mirror diode node with its DC law (the model as committed)
+     - 4.6
+     - 28.0
+     - 49.5
+     - 2.4
+     - 2.5
+
+The misses are not in the slewing. The model's output crosses each 0.1 V level of both steps
+within 3 ns of the transistors', and with a band of 0.15% instead of 0.1% the two agree
+within about 5% at every corner (ss_hot rise 80 against 114 ns is the exception, below). They sit
+where the 0.1% time is not continuous. At ss_hot the transistors' rising step overshoots by
+0.9 mV against a band of 1.1 mV, so its time is the first entry into the band, 81.5 ns. The
+model overshoots by 3.7 mV and its time is the last exit, 122 ns. At ss_cold the transistors'
+falling step undershoots by 0.45 mV against a band of 0.6 mV (105 ns), and the model's
+approach lingers above the band until 134 ns. To agree there, the model would have to place
+the overshoot within 0.2 mV, 0.04% of the step. Driven with the transistors' own node
+voltages, each of the model's stages gives its current within about 1 uA, and a 1 uA error
+for 20 ns moves out by about 1.5 mV, so the stages would need ten times that accuracy. The
+records of ``make records`` show the same jumps against the load (tt rise 71 ns at 8 pF,
+104 ns at 9 pF). The row stays in ``signoff/pending``.
+
+Logic and flow
+==============
+
+The mode decoder's testbench (``tests/logic/``) and flow (``flow/``) run as the command
+benches logic and flow.
+
+``$isunknown`` of a concatenation in Icarus
+-------------------------------------------
+
+Icarus Verilog 13.0 returned 1 from ``$isunknown({quiet, quiet_n})`` with both bits known, so
+every code first read as a failure. The testbench reduces the outputs to one bit with
+``(^{quiet, quiet_n}) === 1'bx``, which is x for any x or z.
+
+Power grid on a small die
+-------------------------
+
+On a 40 x 40 um die the stock sky130hd power grid stopped with PDN-0185, because no met5 strap
+fitted at its 27.2 um pitch. The die is 60 x 60 um.
+
+Empty antenna report
+--------------------
+
+A clean ``check_antennas -report_file`` writes an empty file, which cannot be told from a
+report that was never written. The report script writes the count that check_antennas
+returns and the unrouted-net count to its own file, and a missing count fails the run.

@@ -155,3 +155,40 @@ names the run that covers it now.
      - Rows startup_mismatch (16 samples at ss_cold and ff_hot) and
        phase_margin_fast_mismatch (16 samples at ff_hot), every sample holding.
      - ``signoff run signoff/botbuf.toml`` in CI
+
+The model, the mode decoder's testbench and flow, and the datasheet added the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Case
+     - Repair
+     - Covered by
+   * - M1
+     - The model, rebuilt from separate block runs, missed the transistors' 0.1% settling time
+       by 21 to 84%, because the pair's input coupling, the bias line and the mirror's pace
+       at low current were missing.
+     - Five-port OTA, vbp as a node, mirror diode node with its DC law (design notes,
+       "Model"). Still missed at ss_cold (28%) and ss_hot (50%), where the transistors'
+       overshoot sits within 0.2 mV of the 0.1% band.
+     - row model_agreement at every corner (pending at ss_cold and ss_hot)
+   * - M2
+     - The plan states a recovery of about 0.5 us after a change of mode, and the function
+       bench samples 2 us after each change, but no row held the recovery.
+     - Bench mode_change at out = 1.1 V, the worst kick, and rows mode_change_to_quiet and
+       mode_change_to_fast (at most 2 us).
+     - ``signoff run signoff/botbuf.toml`` at every corner
+   * - M3
+     - A decoder that reads a reserved code as fast would put the 3 pF loop in place with
+       nothing in the analog rows to notice.
+     - The testbench compares every code and every change of code with a reference table
+       and checks quiet_n against quiet, after the pins float and once they are driven.
+     - row logic_bench; fault reserved_code_fast
+   * - M4
+     - Cc1 drawn from one 1 pF unit in both the schematic and the layout passes LVS.
+     - The fast-mode phase margin falls to 39.0 degrees at tt (loopgain bench), and the
+       model bench reads Cc = 1.05 pF and a crossover of 15.9 MHz instead of 3.11 pF and
+       7.70 MHz.
+     - row phase_margin_fast; fault cc1_one_unit
