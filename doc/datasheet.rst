@@ -1,0 +1,340 @@
+Botbuf datasheet
+================
+
+Botbuf is a self-biased buffer that drives the 10 pF sample capacitor of an ADC on SKY130.
+It takes an input from 0.3 to 0.55 V and gives a non-inverting gain of 2, so the output spans
+0.6 to 1.1 V. A 0.25 V step settles to 0.1% within 400 ns from 1.7 to 1.9 V and from -40 to
+85 C. The buffer needs only vdd, ground and two static mode pins, because a beta-multiplier
+reference inside it sets every bias current.
+
+The amplifier is a two-stage Miller OTA. Its first stage is a PMOS pair with an NMOS mirror
+load, and its second an NMOS common-source stage with a PMOS current-source load. A divider of
+four 5 kohm res_high_po units in each leg (40 kohm in total) sets the gain, and a 0.5 pF MIM
+capacitor across the upper leg adds a lead near crossover. A switched MIM compensation bank
+and a split second stage give a fast mode and a quiet mode.
+
+Block diagram
+-------------
+
+::
+
+   mode1, mode0 --> [botbuf_mode] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+
+   [botbuf_bias] --vbp--> [botbuf_ota] --o1--+--[botbuf_ccomp: Rz, Cc1, Cc2]--+
+    beta multiplier        ^       ^          |                                |
+    and start-up     inp --+       |          +------ M6 / M7 second stage ----+--> out --> 10 pF
+                                   |                                           |
+                                   +---- inn ---- [botbuf_fb: Rf || Cf, Rg] <--+
+
+The OTA, the compensation bank and the bias reference are drawn. The divider and the mode
+decoder are not drawn yet.
+
+Ports
+-----
+
+The subcircuit is ``botbuf vdd vss inp out mode1 mode0``.
+
+======  =========  ====================  ==================================================
+Port    Direction  Range                 Function
+======  =========  ====================  ==================================================
+vdd     supply     1.7 to 1.9 V          supply of every block
+vss     supply     0 V                   ground and substrate
+inp     input      0.3 to 0.55 V         signal input, gain of 2 to out
+out     output     0.6 to 1.1 V          drives the 10 pF sample capacitor
+mode1   input      0 V or vdd, static    mode code, high bit
+mode0   input      0 V or vdd, static    mode code, low bit
+======  =========  ====================  ==================================================
+
+Modes
+-----
+
+The mode decoder asserts quiet for every code other than 00. A reserved code therefore
+selects the quiet loop, which is stable with the larger capacitor, and never the fast one.
+
+=====  =====  =================  ===================  ======================
+mode1  mode0  Mode               Compensation         Second-stage current
+=====  =====  =================  ===================  ======================
+0      0      fast               Cc1 = 3 pF           200 uA
+0      1      quiet              Cc1 + Cc2 = 9 pF     100 uA
+1      x      reserved (quiet)   9 pF                 100 uA
+=====  =====  =================  ===================  ======================
+
+Use fast mode for conversion. Quiet mode has a lower crossover (2.85 against 7.88 MHz at tt)
+and a larger phase margin, and draws 100 uA less in the second stage.
+
+Integration
+-----------
+
+Supply
+   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 277.4 uA at tt, divider
+   included (supply bench, extracted core, in the sign-off run of commit 4a6748b). The
+   reference starts from the supply itself, so you need no enable or start-up pulse. The
+   start-up figures below are for a ramp from 0 V in 10 us.
+
+Input
+   Drive inp from a source of up to 1 kohm. Every figure in this datasheet was taken with
+   1 kohm in series and 1 ns edges. The input sees the gate of a PMOS pair transistor
+   (96/2 um), so it draws no DC current.
+
+Output
+   Connect out to the sample capacitor, which is 10 pF at nominal and spans 8.9 to 11.2 pF
+   over the capacitor corners. The stability and settling figures hold for that load.
+
+Mode pins
+   Tie mode1 and mode0 to vss or vdd, or drive them from static logic. The benches drive
+   them through 1 kohm with 1 ns edges. A change of mode disturbs the output for up to half
+   a microsecond (see below), so change the mode only between conversions.
+
+Settling
+   In fast mode a 0.25 V input step that moves out from 0.6 to 1.1 V, or back, settles to
+   0.1% of its final value within 153.2 ns at the three corners below. The time is
+   measured from the input edge's midpoint (settle bench, extracted core, runs of
+   ``make plots``).
+
+   =========  ===========  ===========
+   Corner     Rise (ns)    Fall (ns)
+   =========  ===========  ===========
+   tt         103.8        108.8
+   ss_cold    153.2        105.0
+   ff_hot     80.9         87.5
+   =========  ===========  ===========
+
+Start-up
+   The bias reference reaches its final state before the 10 us supply ramp ends, at every
+   corner. v(nr) comes within 1% of its final value at a supply of 1.627 V (ss_hot) to
+   1.839 V (ff_cold), below the final supply of each corner (startup bench, extracted core,
+   runs of ``make plots``).
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistor and capacitor
+values), ss_hot (ss, 1.7 V, 85 C, high), ff_cold (ff, 1.9 V, -40 C, low) and ff_hot (ff,
+1.9 V, 85 C, low).
+
+Mode-change recovery
+--------------------
+
+In fast mode both plates of Cc2 sit at out. A change to quiet mode connects its top plate to
+the compensation node, which sits about 0.55 V below out at the top of the output range. The
+charge that Cc2 takes then kicks the first stage's output, and the loop must recover. The
+kick is largest at out = 1.1 V. When the mode changes back,
+M7b and the second half of M6 turn on together, and the output moves only by tens of
+millivolts.
+
+The mode_change bench holds inp at 0.55 V (out = 1.1 V), switches mode0 from 0 to vdd at
+1 us and back at 6 us, and measures each recovery from the mode edge's midpoint to the last
+exit of out from 0.1% of its final value. The figures come from ``signoff sim
+signoff/botbuf.toml mode_change --corner C`` with the core extracted and the divider and the
+mode decoder as schematics.
+
+=========  ====================  =====================  ==================  ===================
+Corner     Fast to quiet (us)    Quiet to fast (us)     Kick to quiet (mV)  Kick to fast (mV)
+=========  ====================  =====================  ==================  ===================
+tt         0.291                 0.049                  381                 34
+ss_cold    0.465                 0.065                  325                 26
+ff_hot     0.248                 0.034                  420                 45
+=========  ====================  =====================  ==================  ===================
+
+Allow at least 0.5 us after a change to quiet mode, and 0.1 us after a change to fast mode,
+before you take a sample. The project's function bench samples 2 us after every change.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
+made on a clean clone of commit 4a6748b. The OTA, the compensation bank and the bias reference
+are simulated from their extracted layout (Magic, capacitance only), and the divider and the
+mode decoder from their schematics. Each figure is the worst over the corners named under
+Integration, unless the condition names one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 12 16 12
+
+   * - Characteristic
+     - Condition
+     - Limit
+     - Worst figure
+     - At
+   * - Gain error, whole buffer
+     - from a 10 us supply ramp, inp 0.3, 0.425 and 0.55 V, each mode
+     - 1 %
+     - 0.105 %
+     - ff_hot
+   * - Open-loop gain
+     - divider and 10 pF attached, both modes, out 0.6 to 1.1 V
+     - 60 dB
+     - 65.68 dB
+     - ss_cold
+   * - Phase margin, fast mode
+     - 10 pF, closed-loop probe
+     - 50 deg
+     - 71.23 deg
+     - ff_hot
+   * - Phase margin, fast mode, mismatch
+     - 16 samples
+     - 50 deg
+     - 70.56 deg
+     - ff_hot
+   * - Phase margin, quiet mode
+     - 10 pF, closed-loop probe
+     - 50 deg
+     - 86.63 deg
+     - ff_cold
+   * - Settling to 0.1%, rising
+     - 0.25 V input step, out 0.6 to 1.1 V, fast mode
+     - 400 ns
+     - 153.2 ns
+     - ss_cold
+   * - Settling to 0.1%, falling
+     - out 1.1 to 0.6 V, fast mode
+     - 400 ns
+     - 118.1 ns
+     - ss_hot
+   * - Bias start-up
+     - to 99% after a 10 us supply ramp from 0 V, also 16 mismatch samples at ss_cold and
+       ff_hot
+     - 10 us
+     - 0 us
+     - every corner
+   * - Input offset, sigma
+     - untrimmed, 30 mismatch samples
+     - 3 mV
+     - 1.40 mV
+     - tt
+   * - PSRR, vdd to out
+     - 10 kHz, fast mode
+     - 45 dB
+     - 68.48 dB
+     - ss_hot
+   * - Supply current
+     - fast mode, divider included
+     - 500 uA
+     - 277.4 uA
+     - tt
+   * - Input noise (goal, not guaranteed)
+     - 100 kHz, quiet mode, divider included
+     - 25 nV/rtHz
+     - 26.38 nV/rtHz
+     - ss_hot
+   * - Recovery, fast to quiet
+     - out = 1.1 V, to 0.1%
+     - 2 us
+     - 0.465 us
+     - ss_cold
+   * - Recovery, quiet to fast
+     - out = 1.1 V, to 0.1%
+     - 2 us
+     - 0.069 us
+     - ss_hot
+   * - Model against transistors
+     - 0.1% settling time, worse edge
+     - 15 %
+     - 49.5 %, not met
+     - ss_hot
+
+The noise goal is met at the other four corners (17.56 to 23.20 nV/rtHz) and missed at ss_hot.
+The model's agreement is met at tt (4.7%), ff_cold (2.4%) and ff_hot (2.6%) and missed at
+ss_cold (28.0%) and ss_hot (49.5%), where the transistors' overshoot lies just inside the
+0.1% band and the model's just outside it. Use the model for trends, not for 0.1% times at
+the slow corners.
+
+The mode decoder is checked by its own testbench in Icarus, which finds no failure over every
+code, every change of code and a start with floating pins. Routed through the stock OpenROAD
+flow on sky130hd, it has 4.21 ns of setup slack at the slow corner and 1.44 ns of hold slack
+at the fast one, against a 10 ns virtual clock with a 5% derate, and no routing, antenna or
+unrouted-net violation.
+
+Behavioural model
+-----------------
+
+``botbuf/model.py`` models the buffer from its nodal equations: the pair splitting the tail
+current as its measured DC transfer says, the tail's pole, the mirror's diode node, the
+second stage's current against v(o1) and v(out), Rz and Cc, the divider with its lead
+capacitor, the load and the bias line. It gives the settling of a step with slewing, the loop
+gain, the DC transfer and so the gain error and offset, and the input noise as the sum of
+the pair's, the mirror's and the divider's white and 1/f parts. Every parameter is fitted at
+the corner from block simulations of the extracted core, which the model bench of
+``signoff/botbuf.toml`` runs. The same run prints the model's figures beside the
+transistors':
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Settling, rise, model / transistors (ns)
+     - 108.6 / 103.8
+     - 157.6 / 153.2
+     - 121.9 / 81.5
+     - 83.9 / 81.9
+     - 82.9 / 80.9
+   * - Settling, fall, model / transistors (ns)
+     - 111.5 / 108.8
+     - 134.4 / 105.0
+     - 117.7 / 118.1
+     - 87.6 / 86.2
+     - 88.6 / 87.5
+   * - Phase margin, fast mode, model (deg)
+     - 74.0
+     - 75.2
+     - 76.2
+     - 71.2
+     - 71.3
+   * - Gain error, model / transistors (%)
+     - -0.071 / -0.062
+     - -0.079 / -0.067
+     - -0.074 / -0.064
+     - -0.069 / -0.061
+     - -0.069 / -0.047
+   * - Offset, model / transistors (mV)
+     - 0.27 / 0.22
+     - 0.51 / 0.44
+     - 0.29 / 0.23
+     - 0.26 / 0.21
+     - 0.02 / -0.09
+   * - Noise at 100 kHz, quiet, model / transistors (nV/rtHz)
+     - 22.14 / 22.20
+     - 19.84 / 19.91
+     - 26.32 / 26.38
+     - 17.50 / 17.56
+     - 23.16 / 23.20
+
+The offset here is the systematic one at nominal matching, taken as out = gain (inp +
+offset). At tt the noise splits into 15.1 nV/rtHz from the mirror, 12.9 from the divider and
+9.8 from the pair. ``make records`` runs the model for what CI does not: settling against
+the sample capacitor from 5 to 15 pF, and the gain error across the input range, at tt,
+ss_cold and ff_hot. Its last results are in ``doc/model_records.txt``.
+
+Typical curves
+--------------
+
+Every curve below was drawn by ``make plots`` from its own ``signoff sim`` runs of
+``signoff/botbuf.toml``, with the OTA, the compensation bank and the bias reference extracted
+from their layout and the divider and the mode decoder as schematics.
+
+.. figure:: plots/step_response.png
+
+   Fast-mode response to the 0.25 V input step at tt, ss_cold and ff_hot, with the error in
+   percent of the final value and the 0.1% band below (settle bench).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain of the closed loop, measured with a Tian probe, in fast and quiet mode at tt,
+   with the crossover and the phase margin marked (loopgain bench).
+
+.. figure:: plots/startup.png
+
+   Bias resistor voltage v(nr) through the 10 us supply ramp at all five corners, with the
+   supply at which it comes within 1% of its final value (startup bench).
+
+.. figure:: plots/mode_change.png
+
+   Output at 1.1 V through a change from fast to quiet mode and back at tt, with the error
+   beside the 0.1% band and the mode0 pin (mode_change bench).
+
+.. figure:: layout.png
+
+   The drawn core, rendered from its GDS by ``make picture``.

@@ -30,15 +30,19 @@ the first stage's output, and the output recovers within about 0.5 us.
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its electrical
+characteristics and main curves.
+
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit d204e04, which holds the same circuits and layout as this version. The
-OTA, the compensation bank and the bias reference are simulated from their extracted layout
-(Magic, capacitance only). The divider and the mode decoder are not drawn and are simulated
-from their schematics, and the wires between blocks carry the estimated loads in
-`botbuf_amp`. signoff therefore marks these rows "met on the schematic". No figure comes from
-the model, which is not written yet. The offset is the sigma of 30 fixed-seed mismatch
-samples at tt. The noise row is a stretch goal, printed and not binding. Rows without figures
-have no bench yet and stand in `signoff/pending`, as does every other open item.
+clean clone of commit 4a6748b. The OTA, the compensation bank and the bias reference are
+simulated from their extracted layout (Magic, capacitance only). The divider and the mode
+decoder are not drawn and are simulated from their schematics, and the wires between blocks
+carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on the
+schematic". The offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise row is
+a stretch goal, printed and not binding. model_agreement compares the behavioural model,
+fitted to block runs of the extracted core at each corner, with the transistors' settling
+time. The logic and flow rows judge the mode decoder's RTL and its routed layout, which have
+no process corner. Every open item stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,20 +58,30 @@ have no bench yet and stand in `signoff/pending`, as does every other open item.
 | psrr | >= 45 dB | 70.05 | 68.53 | 68.48 | 71.92 | 71.82 | met, core extracted |
 | supply_current | <= 500 uA | 277.4 |  |  |  |  | met, core extracted |
 | noise | <= 25 nV/rtHz | 22.20 | 19.91 | 26.38 | 17.56 | 23.20 | missed at ss_hot (stretch) |
-| model_agreement | <= 15 % |  |  |  |  |  | not built (pending) |
-| logic_bench | <= 0 |  |  |  |  |  | not built (pending) |
-| flow_setup_slack | >= 0 ns |  |  |  |  |  | not built (pending) |
-| flow_hold_slack | >= 0 ns |  |  |  |  |  | not built (pending) |
-| flow_violations | <= 0 |  |  |  |  |  | not built (pending) |
+| model_agreement | <= 15 % | 4.66 | 28.02 | 49.50 | 2.40 | 2.56 | missed at ss_cold and ss_hot (pending) |
+| logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
+| flow_setup_slack | >= 0 ns | 4.213 |  |  |  |  | met, routed layout |
+| flow_hold_slack | >= 0 ns | 1.436 |  |  |  |  | met, routed layout |
+| flow_violations | <= 0 | 0 |  |  |  |  | met, routed layout |
 
 The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
 which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
 1.732 V at tt, 1.647 V at ss_cold, 1.627 V at ss_hot, 1.839 V at ff_cold and 1.820 V at
 ff_hot.
 
+model_agreement is missed at the slow corners after three recorded attempts, because there the
+transistors' overshoot lies within 0.2 mV of the 0.1% band, so the time jumps between the first
+entry into the band and the last exit from it (design notes, "Model agreement").
+
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
-and phase_margin_fast_mismatch at ff_hot (70.56 to 71.80 deg). `signoff/botbuf_crossings.toml`
+and phase_margin_fast_mismatch at ff_hot (70.56 to 71.80 deg). Two hold the recovery after a
+change of mode at out = 1.1 V, where the empty Cc2 kicks the first stage hardest:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| mode_change_to_quiet | <= 2 us | 0.291 | 0.465 | 0.418 | 0.204 | 0.248 | met, core extracted |
+| mode_change_to_fast | <= 2 us | 0.049 | 0.065 | 0.069 | 0.033 | 0.034 | met, core extracted | `signoff/botbuf_crossings.toml`
 holds the binding rows at three crossing corners, with the core extracted:
 
 | Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
@@ -81,8 +95,8 @@ holds the binding rows at three crossing corners, with the core extracted:
 
 The verdicts of that run are SIGNOFF OPEN for `signoff/botbuf.toml`, where every failed item is
 on the list of open items, and SIGNOFF PASS for the crossing configuration and the three block
-configurations. The other crossing corners are run on the schematic outside CI, and their
-results are in `doc/crossings.txt`.
+configurations. The whole of `.ci/run` took 2 minutes on 8 cores. The other crossing corners
+are run on the schematic outside CI, and their results are in `doc/crossings.txt`.
 
 ## Layout
 
@@ -111,9 +125,12 @@ Magic's full rules, LVS with Magic and netgen, and one row on the block:
 | botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.11 | 3.49 | 2.75 |
 | botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.28 | 10.42 | 8.21 |
 
-Two planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
-schematic and the layout must fail the startup row, and a Cc1 unit drawn onto the Cc2 rail
-must fail LVS of the bank. `make picture` renders `doc/layout.png` from the GDS.
+Four planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
+schematic and the layout must fail the startup row. A Cc1 unit drawn onto the Cc2 rail must
+fail LVS of the bank. Cc1 drawn from one unit instead of three, in the schematic and the layout
+alike, passes LVS and must fail phase_margin_fast (39.0 degrees at tt), and the model bench
+reads its Cc as 1.05 pF and its crossover as 15.9 MHz. A decoder that reads the reserved
+code 10 as fast must fail logic_bench. `make picture` renders `doc/layout.png` from the GDS.
 
 ## Sign-off
 
@@ -143,8 +160,12 @@ calls `make test`.
 | `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner, with the core extracted (the op bench probes devices by their schematic names, so run it with `signoff sim signoff/botbuf.toml op --schematic`) |
 | `make crossings` | the op, startup, loopgain, dcgain and settle benches at the crossing corners, written to `doc/crossings.txt` |
 | `make mode` | the mode decoder's netlist from `rtl/botbuf_mode.sv` |
+| `make logic` | the mode decoder's self-checking Icarus testbench, which prints `failures = N` |
+| `make flow` | the mode decoder through the stock OpenROAD flow into `build/flow`, printing the worst slack at the slow and fast corners and the violation count |
 | `make layout` | the core's GDS in `build/gds`, drawn by `layout/botbuf_core.py` with `$PYTHON_EXE` |
 | `make picture` | `doc/layout.png` from that GDS |
+| `make plots` | the datasheet's curves in `doc/plots`, each from its own `signoff sim` runs in `build/plots` |
+| `make records` | the model's settling against load and gain error across the input range at tt, ss_cold and ff_hot, written to `doc/model_records.txt` |
 
 The crossing corners (`corners/crossings.toml`) pair fast or slow transistors with the other
 supply, temperature and passive corners, and the kit's sf and fs sections. They run outside CI,
@@ -156,13 +177,14 @@ and their last results are committed in `doc/crossings.txt`.
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and `botbuf.spice` with the two top levels |
 | `rtl/` | the mode decoder in SystemVerilog |
+| `flow/` | the mode decoder's OpenROAD configuration, constraints, final report script and the script that runs them |
 | `layout/` | the klayout.db script of the core, one module for each block and the shared device routines |
 | `benches/` | ngspice testbenches, one for each figure |
-| `botbuf/` | Python measurements that the benches' post scripts run |
+| `botbuf/` | the behavioural model, its block runs, and the measurements that the benches run |
 | `signoff/` | the sign-off configurations, the locked limits, the shared benches and block corners in `parts/` and the open items |
-| `scripts/` | the mode decoder's netlist generator, the crossing sweep and the layout picture |
-| `tests/` | measurement tests, their cases and the planted faults |
-| `doc/` | the design review, the design notes, the crossing results and the layout picture |
+| `scripts/` | the mode decoder's netlist generator, the crossing sweep, the layout picture and the datasheet's curves |
+| `tests/` | tests of the measurements and the model, their cases, the mode decoder's testbench in `logic/` and the planted faults |
+| `doc/` | the datasheet and its curves, the design review, the design notes, the crossing results, the model's records and the layout picture |
 
 The benches load the output with a kit MIM capacitor of 10.0 pF at nominal, which moves with
 the capacitor corner (11.2 pF at ss, 8.9 pF at ff), and drive the input through 1 kohm with
