@@ -366,6 +366,28 @@ def pair_poles(frequency, transfer, top=5e7):
     return tuple(float(math.exp(value)) for value in found.x)
 
 
+def tail_capacitance(frequency, common, tail_pole, mirror_pole, low=1e5, top=3e7):
+    """The tail's capacitance, from the current into a held o1 when both inputs move together.
+
+    A common-mode swing moves the tail, whose capacitance and M5's output conductance change the
+    pair's current by dI = -(g + j w C) v. Half of it reaches o1 through M2 at once and half
+    through the mirror, so o1 draws a + dI (m(f) - 1) t(f) / 2, where a is the pair's own
+    imbalance. a, g and C are fitted by linear least squares from low to top.
+    """
+    band = (frequency >= low) & (frequency <= top)
+    if band.sum() < 6:
+        raise BlockError("too few AC points to fit the tail's capacitance")
+    omega = 2 * math.pi * frequency[band]
+    shape = (1 / (1 + 1j * frequency[band] / mirror_pole) - 1) / (1 + 1j * frequency[band] / tail_pole) / 2
+    columns = np.array([np.ones(band.sum()), -shape, -1j * omega * shape]).T
+    rows = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([common[band].real, common[band].imag])
+    (imbalance, conductance, capacity), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if not capacity > 0:
+        raise BlockError(f"the tail's capacitance fitted as {capacity:.3g} F")
+    return float(capacity)
+
+
 def capacitance(frequency, admittance, hertz=MID_HZ):
     return float(np.imag(at_frequency(frequency, admittance, hertz))) / (2 * math.pi * hertz)
 
@@ -395,6 +417,7 @@ def characterise(setting, quiet, level):
     stage = -ota[:, o1, inn]
     first_stage = Curve(first["vid"], first["sink"])
     tail_pole, mirror_pole = pair_poles(frequency, stage)
+    tail = tail_capacitance(frequency, ota[:, o1, inp] + ota[:, o1, inn], tail_pole, mirror_pole)
     tail_current = (first_stage.amps.max() - first_stage.amps.min()) / 2
     mirror = Curve(first["mirror_v"], (tail_current + first["sink"]) / 2)
     vid = point["inp_v"] - point["inn_v"]
@@ -410,6 +433,7 @@ def characterise(setting, quiet, level):
         rest=tuple(point[f"{node}_v"] for node in NODES),
         first_stage=first_stage,
         tail_pole_hz=tail_pole,
+        tail_capacitance=tail,
         mirror=mirror,
         mirror_capacitance=mirror.slope(mirror_rest) / (2 * math.pi * mirror_pole),
         second_stage=Surface(voltages, np.array(OUT_SWEEP), currents),

@@ -112,7 +112,9 @@ class Parameters:
     """Element values of one mode at one corner, taken about one operating point.
 
     The pair splits the tail current as first_stage(vid) says, and both halves pass through the
-    tail's pole. M1's current charges the mirror's diode node d1, whose capacitance is
+    tail's pole. The tail's node follows the gates of the pair, weighted by their currents, and
+    its capacitance tail_capacitance takes its charge from the tail current while it moves. M1's
+    current charges the mirror's diode node d1, whose capacitance is
     mirror_capacitance and whose current mirror(v(d1)) M4 copies. The first stage sinks M4's
     current less M2's from o1. The second stage sinks second_stage(v(o1), v(out)) from out. The
     bias line vbp moves M7's current and the tail's. capacitance is the OTA's own matrix over
@@ -122,6 +124,7 @@ class Parameters:
     rest: tuple
     first_stage: Curve
     tail_pole_hz: float
+    tail_capacitance: float
     mirror: Curve
     mirror_capacitance: float
     second_stage: Surface
@@ -151,7 +154,7 @@ class Parameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ModelError(f"parameter {name} = {value!r} must be a positive number")
-        for name in ["bias_gm_o1", "bias_gm_out", "c_bank_o1", "c_bank_out", "c_divider_out", "c_divider_inn"]:
+        for name in ["tail_capacitance", "bias_gm_o1", "bias_gm_out", "c_bank_o1", "c_bank_out", "c_divider_out", "c_divider_inn"]:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ModelError(f"parameter {name} = {value!r} must be a finite number")
@@ -244,11 +247,18 @@ class Circuit:
         self.inverse = np.linalg.inv(node_capacitance(parameters))
         self.tail_rate = 2 * math.pi * parameters.tail_pole_hz
 
-    def pair(self, inp, inn, vbp):
-        """Currents of M1 and M2 as the pair splits the tail, which vbp scales."""
+    def pair(self, inp, inn, vbp, rising_inp=0.0, rising_inn=0.0):
+        """Currents of M1 and M2 as the pair splits the tail, which vbp scales and the tail's own charge takes from.
+
+        The tail follows each gate in proportion to that side's current, so it moves at the
+        current-weighted slope of the gates, and its capacitance draws that much from the tail.
+        """
         scale = 1 + self.p.bias_share * (vbp - self.p.rest[VBP])
         split = self.p.first_stage(inp - inn)
-        return scale * (self.p.tail_current + split) / 2, scale * (self.p.tail_current - split) / 2
+        one, two = scale * (self.p.tail_current + split) / 2, scale * (self.p.tail_current - split) / 2
+        total = one + two
+        charge = self.p.tail_capacitance * (one * rising_inn + two * rising_inp) / total
+        return one - charge * one / total, two - charge * two / total
 
     def currents(self, source, state):
         """Currents into the nodes, and the current through Cc."""
@@ -269,9 +279,10 @@ class Circuit:
 
     def derivatives(self, source, state):
         into, compensation = self.currents(source, state)
+        rising = self.inverse @ into
         inp, inn, vbp, m1, m2, d1 = state[INP], state[INN], state[VBP], state[6], state[7], state[8]
-        one, two = self.pair(inp, inn, vbp)
-        return np.concatenate([self.inverse @ into, [compensation / self.p.cc],
+        one, two = self.pair(inp, inn, vbp, rising[INP], rising[INN])
+        return np.concatenate([rising, [compensation / self.p.cc],
                                [self.tail_rate * (one - m1), self.tail_rate * (two - m2), (m1 - self.p.mirror(d1)) / self.p.mirror_capacitance]])
 
     def state(self, level, inn, o1, out):

@@ -358,6 +358,17 @@ sweep (v(xota.d1) against M1's current) and whose capacitance comes from the mir
 so the pole follows the mirror current as the device does. The d1 node is a label of the
 drawn OTA, so the extraction keeps its name.
 
+Tail charge left out
+--------------------
+
+The tail's node rides on the pair's gates, so it rises and falls by about 0.25 V with each
+step, and its capacitance takes its charge from the tail current while it moves. Left out, the
+model's falling step at ss_cold lingered above the band until 134 ns against the transistors'
+105 ns. The capacitance comes from the OTA's five-port runs: a common-mode drive of both
+inputs changes the pair's current, which reaches o1 only through the mirror's lag, and a linear
+least-squares fit of that current gives 0.31 to 0.38 pF over the corners, beside M5's output
+conductance and the pair's imbalance. In the model the tail follows each gate in proportion to that side's current.
+
 Second stage read at one output level
 -------------------------------------
 
@@ -376,9 +387,9 @@ Model agreement at the slow corners
 -----------------------------------
 
 The row model_agreement holds the model's 0.1% settling time to 15% of the transistors' at
-every corner. It is met at tt, ff_cold and ff_hot and missed at ss_cold and ss_hot after the
-three attempts below. Each figure is settle_error_pct, the worse of rise and fall, from the
-model bench on the extracted core.
+every corner. It is met at tt, ss_cold, ff_cold and ff_hot and missed at ss_hot after the four
+attempts below. Each figure is settle_error_pct, the worse of rise and fall, from the model
+bench on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -402,26 +413,30 @@ model bench on the extracted core.
      - 26.6
      - 7.7
      - 5.5
-   * - 3. Pair, tail pole and mirror diode node with its DC law (the model as committed)
+   * - 3. Pair, tail pole and mirror diode node with its DC law
      - 4.6
      - 28.0
      - 49.5
      - 2.4
      - 2.5
+   * - 4. The tail's charge taken from the tail current (the model as committed)
+     - 3.5
+     - 1.3
+     - 33.2
+     - 2.5
+     - 3.0
 
-The misses are not in the slewing. The model's output crosses each 0.1 V level of both steps
-within 3 ns of the transistors', and with a band of 0.15% instead of 0.1% the two agree
-within about 5% at every corner (ss_hot rise 80 against 114 ns is the exception, below). They sit
-where the 0.1% time is not continuous. At ss_hot the transistors' rising step overshoots by
-0.9 mV against a band of 1.1 mV, so its time is the first entry into the band, 81.5 ns. The
-model overshoots by 3.7 mV and its time is the last exit, 122 ns. At ss_cold the transistors'
-falling step undershoots by 0.45 mV against a band of 0.6 mV (105 ns), and the model's
-approach lingers above the band until 134 ns. To agree there, the model would have to place
+The miss is not in the slewing. The model's output crosses each 0.1 V level of both steps
+within 3 ns of the transistors', and its overshoot after the slewing lies within 4 mV of theirs
+at every corner, on overshoots of 0.5 to 26 mV. The miss sits where the 0.1% time is not
+continuous. At ss_hot the transistors' rising step overshoots by 0.90 mV against a band of
+1.10 mV, so its time is the first entry into the band, 81.5 ns. The model overshoots by
+1.35 mV, so its time is the last exit, 109 ns. To agree there, the model would have to place
 the overshoot within 0.2 mV, 0.04% of the step. Driven with the transistors' own node
 voltages, each of the model's stages gives its current within about 1 uA, and a 1 uA error
 for 20 ns moves out by about 1.5 mV, so the stages would need ten times that accuracy. The
-records of ``make records`` show the same jumps against the load (tt rise 71 ns at 8 pF,
-104 ns at 9 pF). The row stays in ``signoff/pending``.
+records of ``make records`` show the same jumps against the load (tt rise 78 ns at 8 pF,
+100 ns at 9 pF). The row stays in ``signoff/pending``.
 
 Logic and flow
 ==============

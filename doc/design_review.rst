@@ -168,12 +168,12 @@ The model, the mode decoder's testbench and flow, and the datasheet added the ca
      - Covered by
    * - M1
      - The model, rebuilt from separate block runs, missed the transistors' 0.1% settling time
-       by 21 to 84%, because the pair's input coupling, the bias line and the mirror's pace
-       at low current were missing.
-     - Five-port OTA, vbp as a node, mirror diode node with its DC law (design notes,
-       "Model"). Still missed at ss_cold (28%) and ss_hot (50%), where the transistors'
-       overshoot sits within 0.2 mV of the 0.1% band.
-     - row model_agreement at every corner (pending at ss_cold and ss_hot)
+       by 21 to 84%, because the pair's input coupling, the bias line, the mirror's pace at
+       low current and the tail's charge were missing.
+     - Five-port OTA, vbp as a node, mirror diode node with its DC law, tail capacitance from
+       the common-mode drive (design notes, "Model"). Still missed at ss_hot (33%), where the
+       transistors' overshoot sits within 0.2 mV of the 0.1% band.
+     - row model_agreement at every corner (pending at ss_hot)
    * - M2
      - The plan states a recovery of about 0.5 us after a change of mode, and the function
        bench samples 2 us after each change, but no row held the recovery.

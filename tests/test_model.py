@@ -28,6 +28,7 @@ def integrator(gm1=GM1, cc=CC, sink=1.0, cl=10e-12):
         rest=rest,
         first_stage=model.Curve.clipped(gm1, sink, sink),
         tail_pole_hz=FAST,
+        tail_capacitance=0.0,
         mirror=model.Curve(np.array([-4.0, 4.0]) * sink / mirror_gm, np.array([-4.0, 4.0]) * sink),
         mirror_capacitance=mirror_gm / (2 * math.pi * FAST),
         second_stage=model.Surface.linear(gm=0.1, g=1e-9, v0=0.5, out0=0.0, sink0=0.0),
@@ -116,6 +117,23 @@ def test_pair_poles_found_from_their_transfer():
     tail, mirror = blocks.pair_poles(frequency, transfer)
     assert tail == pytest.approx(120e6, rel=0.01)
     assert mirror == pytest.approx(20e6, rel=0.01)
+
+
+def test_tail_capacitance_found_beside_the_pair_imbalance():
+    frequency = np.logspace(3, 9, 121)
+    mirror = 1 / (1 + 1j * frequency / 20e6)
+    tail = 1 / (1 + 1j * frequency / 120e6)
+    change = -(9e-6 + 2j * math.pi * frequency * 0.35e-12)
+    common = 2e-6 + change * (mirror - 1) * tail / 2
+    assert blocks.tail_capacitance(frequency, common, 120e6, 20e6) == pytest.approx(0.35e-12, rel=0.01)
+
+
+def test_tail_charge_slows_the_pair_that_it_feeds():
+    parameters = model.Parameters(**{**integrator(sink=20e-6).__dict__, "tail_capacitance": 1e-12})
+    circuit = model.Circuit(parameters)
+    still = circuit.pair(0.0, 0.0, 1.0)
+    rising = circuit.pair(0.0, 0.0, 1.0, rising_inp=1e6, rising_inn=1e6)
+    assert sum(still) - sum(rising) == pytest.approx(1e-6)
 
 
 def test_capacitance_read_at_one_megahertz():
