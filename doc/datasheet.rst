@@ -67,7 +67,7 @@ Integration
 
 Supply
    Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 277.4 uA at tt, divider
-   included (supply bench, extracted core, in the sign-off run of commit 4a6748b). The
+   included (supply bench, extracted core, in the sign-off run of commit cb3dbce). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
    start-up figures below are for a ramp from 0 V in 10 us.
 
@@ -140,7 +140,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit 4a6748b. The OTA, the compensation bank and the bias reference
+made on a clean clone of commit cb3dbce. The OTA, the compensation bank and the bias reference
 are simulated from their extracted layout (Magic, capacitance only), and the divider and the
 mode decoder from their schematics. Each figure is the worst over the corners named under
 Integration, unless the condition names one corner.
@@ -228,14 +228,13 @@ Integration, unless the condition names one corner.
    * - Model against transistors
      - 0.1% settling time, worse edge
      - 15 %
-     - 49.5 %, not met
+     - 33.2 %, not met
      - ss_hot
 
 The noise goal is met at the other four corners (17.56 to 23.20 nV/rtHz) and missed at ss_hot.
-The model's agreement is met at tt (4.7%), ff_cold (2.4%) and ff_hot (2.6%) and missed at
-ss_cold (28.0%) and ss_hot (49.5%), where the transistors' overshoot lies just inside the
-0.1% band and the model's just outside it. Use the model for trends, not for 0.1% times at
-the slow corners.
+The model's agreement is met at tt (3.5%), ss_cold (1.3%), ff_cold (2.5%) and ff_hot (3.0%)
+and missed at ss_hot (33.2%), where the transistors' rising overshoot lies just inside the
+0.1% band and the model's just outside it.
 
 The mode decoder is checked by its own testbench in Icarus, which finds no failure over every
 code, every change of code and a start with floating pins. Routed through the stock OpenROAD
@@ -247,9 +246,9 @@ Behavioural model
 -----------------
 
 ``botbuf/model.py`` models the buffer from its nodal equations: the pair splitting the tail
-current as its measured DC transfer says, the tail's pole, the mirror's diode node, the
-second stage's current against v(o1) and v(out), Rz and Cc, the divider with its lead
-capacitor, the load and the bias line. It gives the settling of a step with slewing, the loop
+current as its measured DC transfer says, the tail's pole and its charge, the mirror's diode
+node, the second stage's current against v(o1) and v(out), Rz and Cc, the divider with its
+lead capacitor, the load and the bias line. It gives the settling of a step with slewing, the loop
 gain, the DC transfer and so the gain error and offset, and the input noise as the sum of
 the pair's, the mirror's and the divider's white and 1/f parts. Every parameter is fitted at
 the corner from block simulations of the extracted core, which the model bench of
@@ -266,17 +265,17 @@ transistors':
      - ff_cold
      - ff_hot
    * - Settling, rise, model / transistors (ns)
-     - 108.6 / 103.8
-     - 157.6 / 153.2
-     - 121.9 / 81.5
-     - 83.9 / 81.9
-     - 82.9 / 80.9
+     - 107.4 / 103.8
+     - 154.4 / 153.2
+     - 108.6 / 81.5
+     - 84.0 / 81.9
+     - 83.3 / 80.9
    * - Settling, fall, model / transistors (ns)
-     - 111.5 / 108.8
-     - 134.4 / 105.0
-     - 117.7 / 118.1
-     - 87.6 / 86.2
-     - 88.6 / 87.5
+     - 109.4 / 108.8
+     - 103.6 / 105.0
+     - 119.9 / 118.1
+     - 86.7 / 86.2
+     - 88.1 / 87.5
    * - Phase margin, fast mode, model (deg)
      - 74.0
      - 75.2

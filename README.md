@@ -34,7 +34,7 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit 4a6748b. The OTA, the compensation bank and the bias reference are
+clean clone of commit cb3dbce. The OTA, the compensation bank and the bias reference are
 simulated from their extracted layout (Magic, capacitance only). The divider and the mode
 decoder are not drawn and are simulated from their schematics, and the wires between blocks
 carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on the
@@ -58,7 +58,7 @@ no process corner. Every open item stands in `signoff/pending`.
 | psrr | >= 45 dB | 70.05 | 68.53 | 68.48 | 71.92 | 71.82 | met, core extracted |
 | supply_current | <= 500 uA | 277.4 |  |  |  |  | met, core extracted |
 | noise | <= 25 nV/rtHz | 22.20 | 19.91 | 26.38 | 17.56 | 23.20 | missed at ss_hot (stretch) |
-| model_agreement | <= 15 % | 4.66 | 28.02 | 49.50 | 2.40 | 2.56 | missed at ss_cold and ss_hot (pending) |
+| model_agreement | <= 15 % | 3.52 | 1.35 | 33.15 | 2.47 | 3.05 | missed at ss_hot (pending) |
 | logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
 | flow_setup_slack | >= 0 ns | 4.213 |  |  |  |  | met, routed layout |
 | flow_hold_slack | >= 0 ns | 1.436 |  |  |  |  | met, routed layout |
@@ -69,9 +69,10 @@ which v(nr) first comes within 1% of its final value, printed as entry_vdd by th
 1.732 V at tt, 1.647 V at ss_cold, 1.627 V at ss_hot, 1.839 V at ff_cold and 1.820 V at
 ff_hot.
 
-model_agreement is missed at the slow corners after three recorded attempts, because there the
-transistors' overshoot lies within 0.2 mV of the 0.1% band, so the time jumps between the first
-entry into the band and the last exit from it (design notes, "Model agreement").
+model_agreement is missed at ss_hot after four recorded attempts. There the transistors' rising
+step overshoots by 0.90 mV against a band of 1.10 mV and the model's by 1.35 mV, so one time is
+the first entry into the band and the other the last exit from it (design notes, "Model
+agreement").
 
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
