@@ -21,14 +21,12 @@ SOURCE_OHMS = 1e3
 LOAD = "sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56"
 LEVELS = (0.3, 0.425, 0.55)
 MIDDLE = 0.425
-NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
-LOW_HZ = 1e3
 NODES = ("inp", "inn", "o1", "out", "vbp")
+LOW_HZ = 1e3
+MID_HZ = 1e6
+NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 SECOND_STAGE_TOP = 1.0
 OUT_SWEEP = tuple(round(0.45 + 0.05 * step, 2) for step in range(17))
-MID_HZ = 1e6
-
-
 
 # ngspice lines that void a run, as signoff reads them
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
