@@ -41,6 +41,9 @@ def main():
         rise, transfer = blocks.characterise(in_folder(setting, "rise"), quiet=0, level=HIGH)
         fall, _ = blocks.characterise(in_folder(setting, "fall"), quiet=0, level=LOW)
 
+        # Fit the quiet mode's own parameters about the middle of the range
+        quiet_mode, _ = blocks.characterise(in_folder(setting, "quiet_mode"), quiet=1, level=blocks.MIDDLE)
+
         # Settle the same step on the model and on the transistors
         predicted = model.settling_ns(rise, fall, LOW, HIGH)
         measured = settle.settling_ns(str(blocks.transistor_settling(in_folder(setting, "settle"))))
@@ -76,6 +79,13 @@ def main():
     crossover, margin = model.crossover(rise)
     show("crossover_mhz", crossover / 1e6)
     show("phase_margin_deg", margin)
+
+    print("Quiet mode, about out = 0.85 V")
+    show("quiet_gm2_ms", quiet_mode.gm2 * 1e3)
+    show("quiet_cc_pf", quiet_mode.cc * 1e12)
+    crossover, margin = model.crossover(quiet_mode)
+    show("quiet_crossover_mhz", crossover / 1e6)
+    show("quiet_phase_margin_deg", margin)
 
     print("0.1% settling of the 0.25 V step, model against transistors")
     errors, worst = agreement(predicted, measured)
