@@ -67,7 +67,7 @@ Integration
 
 Supply
    Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 277.4 uA at tt, divider
-   included (supply bench, extracted core, in the sign-off run of commit cb3dbce). The
+   included (supply bench, extracted core, in the sign-off run of commit 5e5d376). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
    start-up figures below are for a ramp from 0 V in 10 us.
 
@@ -140,7 +140,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit cb3dbce. The OTA, the compensation bank and the bias reference
+made on a clean clone of commit 5e5d376. The OTA, the compensation bank and the bias reference
 are simulated from their extracted layout (Magic, capacitance only), and the divider and the
 mode decoder from their schematics. Each figure is the worst over the corners named under
 Integration, unless the condition names one corner.
@@ -252,7 +252,8 @@ lead capacitor, the load and the bias line. It gives the settling of a step with
 gain, the DC transfer and so the gain error and offset, and the input noise as the sum of
 the pair's, the mirror's and the divider's white and 1/f parts. Every parameter is fitted at
 the corner from block simulations of the extracted core, which the model bench of
-``signoff/botbuf.toml`` runs. The same run prints the model's figures beside the
+``signoff/botbuf.toml`` runs: one set for each edge of the fast mode, about the level where
+the step ends, and one for the quiet mode. The same run prints the model's figures beside the
 transistors':
 
 .. list-table::
@@ -276,12 +277,18 @@ transistors':
      - 119.9 / 118.1
      - 86.7 / 86.2
      - 88.1 / 87.5
-   * - Phase margin, fast mode, model (deg)
-     - 74.0
-     - 75.2
-     - 76.2
-     - 71.2
-     - 71.3
+   * - Phase margin, fast mode, model / transistors (deg)
+     - 74.0 / 74.4
+     - 75.2 / 76.3
+     - 76.2 / 76.7
+     - 71.2 / 71.7
+     - 71.3 / 71.2
+   * - Phase margin, quiet mode, model / transistors (deg)
+     - 87.9 / 87.8
+     - 86.7 / 86.7
+     - 88.7 / 88.6
+     - 86.8 / 86.6
+     - 88.4 / 88.0
    * - Gain error, model / transistors (%)
      - -0.071 / -0.062
      - -0.079 / -0.067

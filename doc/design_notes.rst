@@ -317,7 +317,8 @@ Model
 simulations that give its parameters. The model bench (``botbuf/model_bench.py``, bench
 ``model`` of ``signoff/botbuf.toml``) fits one parameter set about out = 1.1 V for the rising
 step and one about out = 0.6 V for the falling step, settles both on the model and on the
-settling bench's own deck, and prints their difference. The notes below come from runs of that
+settling bench's own deck, and prints their difference. It fits a third set in quiet mode,
+whose loop it prints beside the fast mode's. The notes below come from runs of that
 bench with the core extracted, one corner at a time.
 
 First stage taken from a drive of inp alone

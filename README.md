@@ -34,7 +34,7 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit cb3dbce. The OTA, the compensation bank and the bias reference are
+clean clone of commit 5e5d376. The OTA, the compensation bank and the bias reference are
 simulated from their extracted layout (Magic, capacitance only). The divider and the mode
 decoder are not drawn and are simulated from their schematics, and the wires between blocks
 carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on the
@@ -96,7 +96,7 @@ holds the binding rows at three crossing corners, with the core extracted:
 
 The verdicts of that run are SIGNOFF OPEN for `signoff/botbuf.toml`, where every failed item is
 on the list of open items, and SIGNOFF PASS for the crossing configuration and the three block
-configurations. The whole of `.ci/run` took 2 minutes on 8 cores. The other crossing corners
+configurations. The whole of `.ci/run` took 3 minutes on 8 cores. The other crossing corners
 are run on the schematic outside CI, and their results are in `doc/crossings.txt`.
 
 ## Layout
