@@ -396,7 +396,7 @@ def conductance(frequency, admittance, hertz=LOW_HZ):
 
 def characterise(setting, quiet, level):
     """Run every block at this corner in one mode about the rest at an input level, and fit the model's parameters."""
-    from botbuf.model import Curve, Parameters, Surface
+    from botbuf.model import Curve, Parameters, Surface, mirror_conductance, tail_current
 
     point, transfer = closed_loop(setting, quiet, level)
     frequency, ota, first, second = amplifier(setting, quiet, point)
@@ -416,10 +416,8 @@ def characterise(setting, quiet, level):
     first_stage = Curve(first["vid"], first["sink"])
     tail_pole, mirror_pole = pair_poles(frequency, stage)
     tail = tail_capacitance(frequency, ota[:, o1, inp] + ota[:, o1, inn], tail_pole, mirror_pole)
-    tail_current = (first_stage.amps.max() - first_stage.amps.min()) / 2
-    mirror = Curve(first["mirror_v"], (tail_current + first["sink"]) / 2)
+    mirror = Curve(first["mirror_v"], (tail_current(first_stage) + first["sink"]) / 2)
     vid = point["inp_v"] - point["inn_v"]
-    mirror_rest = float(np.interp((tail_current + first_stage(vid)) / 2, mirror.amps, mirror.volts))
 
     series = -1 / at_frequency(bank_hz, bank_y[:, 1, 0], 1e7)
     rf = -1 / conductance(divider_hz, divider_y[:, 1, 0])
@@ -433,7 +431,7 @@ def characterise(setting, quiet, level):
         tail_pole_hz=tail_pole,
         tail_capacitance=tail,
         mirror=mirror,
-        mirror_capacitance=mirror.slope(mirror_rest) / (2 * math.pi * mirror_pole),
+        mirror_capacitance=mirror_conductance(first_stage, mirror, vid) / (2 * math.pi * mirror_pole),
         second_stage=Surface(voltages, np.array(OUT_SWEEP), currents),
         g1=conductance(frequency, ota[:, o1, o1]),
         bias_gm_o1=conductance(frequency, ota[:, o1, vbp]),

@@ -48,6 +48,10 @@ class Curve:
     def slope(self, volts, step=2.5e-3):
         return (self(volts + step) - self(volts - step)) / (2 * step)
 
+    def voltage(self, amps):
+        """The voltage at which the curve carries a current, for a curve whose current rises."""
+        return float(np.interp(amps, self.amps, self.volts))
+
     @classmethod
     def clipped(cls, gm, sink, source):
         """A linear transconductor that saturates at +sink and -source: the textbook slewing stage."""
@@ -198,18 +202,12 @@ class Parameters:
         return -self.second_stage(self.second_stage.inputs[0], self.rest[OUT])
 
     @property
-    def mirror_rest(self):
-        """v(d1) at rest, where the mirror carries half the tail."""
-        return float(np.interp(self.tail_current / 2 + self.first_stage(self.vid) / 2, self.mirror.amps, self.mirror.volts))
-
-    @property
     def mirror_pole_hz(self):
-        return self.mirror.slope(self.mirror_rest) / (2 * math.pi * self.mirror_capacitance)
+        return mirror_conductance(self.first_stage, self.mirror, self.vid) / (2 * math.pi * self.mirror_capacitance)
 
     @property
     def tail_current(self):
-        """The tail current at rest, which the pair sends wholly to one side at full input."""
-        return (self.first_stage_sink + self.first_stage_source) / 2
+        return tail_current(self.first_stage)
 
     @property
     def bias_share(self):
@@ -219,6 +217,17 @@ class Parameters:
     @property
     def dc_gain(self):
         return (self.gm1 / self.g1) * (self.gm2 / (self.g2 + 1 / (self.rf + self.rg)))
+
+
+# Pair and mirror at rest
+def tail_current(first_stage):
+    """The tail current at rest, which the pair sends wholly to one side at full input."""
+    return float(first_stage.amps.max() - first_stage.amps.min()) / 2
+
+
+def mirror_conductance(first_stage, mirror, vid):
+    """The mirror's conductance at its rest, where it carries M1's share of the tail."""
+    return mirror.slope(mirror.voltage((tail_current(first_stage) + first_stage(vid)) / 2))
 
 
 # Nodal equations
@@ -288,7 +297,7 @@ class Circuit:
     def state(self, level, inn, o1, out):
         vbp = self.p.rest[VBP]
         one, two = self.pair(level, inn, vbp)
-        d1 = float(np.interp(one, self.p.mirror.amps, self.p.mirror.volts))
+        d1 = self.p.mirror.voltage(one)
         return np.array([level, inn, o1, out, vbp, o1 - out, one, two, d1])
 
     def rest(self, level):
