@@ -18,9 +18,9 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Mode decoder netlist from its RTL
+# Mode and trim decoder netlist from its RTL
 mode:
-	python3 scripts/gen_mode.py
+	python3 scripts/gen_ctrl.py
 
 # Core layout: build/gds/botbuf_ota.gds, botbuf_ccomp.gds and botbuf_bias.gds
 layout:

@@ -2,6 +2,8 @@ Botbuf function from a supply ramp
 
 .include ../spice/botbuf.spice
 .include bias_window.inc
+.param trim=0
+.include trim_pins.inc
 
 * Supply ramp from 0 V over 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -20,7 +22,7 @@ vmode0 m0src 0 pwl(0 0 24u 0 24.001u {vdd} 30u {vdd} 30.001u 0 34u 0 34.001u {vd
 rmode0 m0src mode0 1k
 
 * Buffer and sample capacitor
-xdut vdd 0 inp out mode1 mode0 botbuf
+xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * Bias window as node voltages

@@ -2,6 +2,8 @@
 .include ../spice/botbuf.spice
 .include bias_window.inc
 .param quiet=0
+.param trim=0
+.include trim_pins.inc
 
 * Supply and mode pins
 vdd vdd 0 {vdd}
@@ -15,7 +17,7 @@ vin insrc 0 0.425
 rin insrc inp 1k
 
 * Amplifier, load and divider with the probe between them
-xamp vdd 0 inp inn outa mode1 mode0 botbuf_amp
+xamp vdd 0 inp inn outa mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf_amp
 xcl outa 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 vprb outb outa dc 0 ac 1
 iprb 0 outb dc 0 ac 0

@@ -1,6 +1,8 @@
 Botbuf recovery from a mode change
 .include ../spice/botbuf.spice
 .include bias_window.inc
+.param trim=0
+.include trim_pins.inc
 .options reltol=1e-5 vntol=1e-7
 
 vdd vdd 0 {vdd}
@@ -15,7 +17,7 @@ rmode1 m1src mode1 1k
 vmode0 m0src 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0)
 rmode0 m0src mode0 1k
 
-xdut vdd 0 inp out mode1 mode0 botbuf
+xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * Bias window as node voltages

@@ -2,6 +2,8 @@ Botbuf input noise
 
 .include ../spice/botbuf.spice
 .include bias_window.inc
+.param trim=0
+.include trim_pins.inc
 .param quiet=1
 
 * Supply, input and mode pins
@@ -14,7 +16,7 @@ vmode0 m0src 0 {quiet*vdd}
 rmode0 m0src mode0 1k
 
 * Buffer and sample capacitor
-xdut vdd 0 inp out mode1 mode0 botbuf
+xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * Bias window as node voltages

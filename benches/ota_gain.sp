@@ -8,12 +8,17 @@ vmode1 m1src 0 0
 rmode1 m1src mode1 1k
 vmode0 m0src 0 0
 rmode0 m0src mode0 1k
+.param trim=0
+.include trim_pins.inc
 
 * Build the amplifier as in botbuf_amp
-xmode mode1 mode0 quiet quiet_n vdd 0 botbuf_mode
+xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n side_d1 side_o1
++ dac5 dac4 dac3 dac2 dac1 dac0 dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n vdd 0 botbuf_ctrl
 xbias vdd 0 vbp botbuf_bias
-xdut vdd 0 vbp inp inn o1 out quiet quiet_n botbuf_ota
+xdut vdd 0 vbp inp inn d1 o1 out quiet quiet_n botbuf_ota
 xcc vdd 0 o1 out quiet quiet_n botbuf_ccomp
+xtrim vdd 0 vbp d1 o1 side_d1 side_o1 dac5 dac4 dac3 dac2 dac1 dac0
++ dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n botbuf_trim
 
 * Close the loop and load the output
 xfb out inn 0 botbuf_fb

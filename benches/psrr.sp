@@ -3,6 +3,8 @@ Botbuf supply rejection
 .include ../spice/botbuf.spice
 .include bias_window.inc
 .param quiet=0
+.param trim=0
+.include trim_pins.inc
 
 * Supply with the AC stimulus
 vdd vdd 0 dc {vdd} ac 1
@@ -16,7 +18,7 @@ vmode0 m0src 0 {quiet*vdd}
 rmode0 m0src mode0 1k
 
 * Buffer and sample capacitor
-xdut vdd 0 inp out mode1 mode0 botbuf
+xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * Bias window as node voltages

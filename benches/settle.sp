@@ -2,6 +2,8 @@ Botbuf settling of a 0.25 V input step
 .include ../spice/botbuf.spice
 .include bias_window.inc
 .param quiet=0
+.param trim=0
+.include trim_pins.inc
 .options reltol=1e-5 vntol=1e-7
 
 vdd vdd 0 {vdd}
@@ -16,7 +18,7 @@ rmode1 m1src mode1 1k
 vmode0 m0src 0 {quiet*vdd}
 rmode0 m0src mode0 1k
 
-xdut vdd 0 inp out mode1 mode0 botbuf
+xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * Bias window as node voltages

@@ -2,6 +2,8 @@ Botbuf bias start-up from a supply ramp
 .include ../spice/botbuf.spice
 .include bias_window.inc
 .param quiet=0
+.param trim=0
+.include trim_pins.inc
 
 * Supply ramp, 0 V to vdd in 10 us
 vdd vsupply 0 pwl(0 0 10u {vdd})
@@ -15,7 +17,7 @@ rmode1 m1src mode1 1k
 vmode0 m0src 0 {quiet*vdd}
 rmode0 m0src mode0 1k
 
-xdut vdd 0 inp out mode1 mode0 botbuf
+xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * Window limits as nodes, for the post script

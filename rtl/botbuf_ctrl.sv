@@ -1,0 +1,43 @@
+// Botbuf mode and trim decoder
+
+module botbuf_ctrl (
+    input  logic       mode1,
+    input  logic       mode0,
+    input  logic       trim6,
+    input  logic       trim5,
+    input  logic       trim4,
+    input  logic       trim3,
+    input  logic       trim2,
+    input  logic       trim1,
+    input  logic       trim0,
+    output logic       quiet,
+    output logic       quiet_n,
+    output logic       side_d1,
+    output logic       side_o1,
+    output logic       dac5,
+    output logic       dac4,
+    output logic       dac3,
+    output logic       dac2,
+    output logic       dac1,
+    output logic       dac0,
+    output logic       dac5_n,
+    output logic       dac4_n,
+    output logic       dac3_n,
+    output logic       dac2_n,
+    output logic       dac1_n,
+    output logic       dac0_n
+);
+
+    // Decode the reserved codes (1x) as quiet, so a stray mode1 never selects the fast loop
+    assign quiet   = mode1 | mode0;
+    assign quiet_n = ~quiet;
+
+    // Steer the DAC's signal bus to d1 for a positive code and to o1 for a negative one
+    assign side_d1 = ~trim6;
+    assign side_o1 = trim6;
+
+    // Steer each binary group to the bus or to its dump
+    assign {dac5, dac4, dac3, dac2, dac1, dac0} = {trim5, trim4, trim3, trim2, trim1, trim0};
+    assign {dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n} = ~{trim5, trim4, trim3, trim2, trim1, trim0};
+
+endmodule
