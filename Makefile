@@ -38,11 +38,11 @@ plots: venv mode layout
 records: venv mode layout
 	$(PYTHON) scripts/model_records.py
 
-# Mode decoder testbench in Icarus
+# Mode and trim decoder testbench in Icarus
 logic:
 	tests/logic/run.sh
 
-# Mode decoder through the stock OpenROAD flow, into build/flow
+# Mode and trim decoder through the stock OpenROAD flow, into build/flow
 flow:
 	flow/run.sh
 

@@ -1,4 +1,4 @@
-"""Slack and violation counts of the routed mode decoder."""
+"""Slack and violation counts of the routed mode and trim decoder."""
 
 import re
 import sys

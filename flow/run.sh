@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Botbuf mode decoder flow
+# Botbuf mode and trim decoder flow
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
 cd "$ROOT"
@@ -9,9 +9,9 @@ export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 export TMPDIR=/tmp
 export BOTBUF_ROOT="$ROOT"
 WORK="$ROOT/build/flow"
-CONFIG="$ROOT/flow/botbuf_mode/config.mk"
-RESULTS="$WORK/results/sky130hd/botbuf_mode/base"
-REPORTS="$WORK/reports/sky130hd/botbuf_mode/base"
+CONFIG="$ROOT/flow/botbuf_ctrl/config.mk"
+RESULTS="$WORK/results/sky130hd/botbuf_ctrl/base"
+REPORTS="$WORK/reports/sky130hd/botbuf_ctrl/base"
 
 # Check the stock flow and its platform
 for tool in make yosys openroad python3; do
@@ -49,9 +49,9 @@ if [ -z "$slow_libs" ] || [ -z "$fast_libs" ]; then
     echo "flow: the configuration names no slow or fast Liberty" >&2
     exit 1
 fi
-if ! RESULTS_DIR="$RESULTS" FINAL_DIR="$WORK/final" SDC_PATH="$ROOT/flow/botbuf_mode/constraint.sdc" \
+if ! RESULTS_DIR="$RESULTS" FINAL_DIR="$WORK/final" SDC_PATH="$ROOT/flow/botbuf_ctrl/constraint.sdc" \
         SLOW_LIB_FILES="$slow_libs" FAST_LIB_FILES="$fast_libs" \
-        openroad -exit -no_init -threads 1 "$ROOT/flow/botbuf_mode/report.tcl" >"$WORK/report.log" 2>&1; then
+        openroad -exit -no_init -threads 1 "$ROOT/flow/botbuf_ctrl/report.tcl" >"$WORK/report.log" 2>&1; then
     echo "flow: the timing script stopped, last lines of build/flow/report.log:" >&2
     tail -n 30 "$WORK/report.log" >&2
     exit 1

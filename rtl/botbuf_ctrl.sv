@@ -32,11 +32,11 @@ module botbuf_ctrl (
     assign quiet   = mode1 | mode0;
     assign quiet_n = ~quiet;
 
-    // Steer the DAC's signal bus to d1 for a positive code and to o1 for a negative one
+    // Trim sign
     assign side_d1 = ~trim6;
     assign side_o1 = trim6;
 
-    // Steer each binary group to the bus or to its dump
+    // Trim magnitude groups
     assign {dac5, dac4, dac3, dac2, dac1, dac0} = {trim5, trim4, trim3, trim2, trim1, trim0};
     assign {dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n} = ~{trim5, trim4, trim3, trim2, trim1, trim0};
 

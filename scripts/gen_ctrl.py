@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Mode and trim decoder netlist generator."""
 
+import fnmatch
 import json
 import os
 import re
@@ -21,7 +22,7 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 BUFFER = "sky130_fd_sc_hd__buf_1"
 
 # Keep out cells that are not plain static logic
-DONT_USE = ["*lpflow*", "*probe*", "*clkdly*", "*dlygate*", "*dlymetal*", "*conb*", "*tap*", "*fill*"]
+DONT_USE = ["*lpflow*", "*probe*", "*clkinv*", "*clkbuf*", "*clkdly*", "*dlygate*", "*dlymetal*", "*conb*", "*tap*", "*fill*"]
 
 
 def fail(message):
@@ -107,6 +108,8 @@ def netlist_lines(design, orders):
         kind = cell["type"]
         if kind not in orders:
             fail(f"cell {kind} has no SPICE subcircuit in the kit")
+        if any(fnmatch.fnmatch(kind, pattern) for pattern in DONT_USE):
+            fail(f"cell {kind} is on the don't-use list")
         nodes = []
         for pin in orders[kind]:
             if pin in SUPPLIES:

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Mode decoder logic bench
+# Mode and trim decoder logic bench
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 cd "$ROOT"
@@ -15,12 +15,12 @@ done
 
 # Compile the decoder with its testbench
 mkdir -p "$OUT"
-echo "logic: compiling rtl/botbuf_mode.sv with tests/logic/botbuf_mode_tb.sv"
-iverilog -g2012 -Wall -Wno-timescale -o "$OUT/botbuf_mode_tb.vvp" rtl/botbuf_mode.sv tests/logic/botbuf_mode_tb.sv
+echo "logic: compiling rtl/botbuf_ctrl.sv with tests/logic/botbuf_ctrl_tb.sv"
+iverilog -g2012 -Wall -Wno-timescale -o "$OUT/botbuf_ctrl_tb.vvp" rtl/botbuf_ctrl.sv tests/logic/botbuf_ctrl_tb.sv
 
 # Run it and keep the log
 echo "logic: running the testbench"
-vvp -n "$OUT/botbuf_mode_tb.vvp" | tee "$OUT/logic.log"
+vvp -n "$OUT/botbuf_ctrl_tb.vvp" | tee "$OUT/logic.log"
 
 # Fail a run that ended without its count
 if ! grep -Eq '^failures = [0-9]+$' "$OUT/logic.log"; then

@@ -1,4 +1,4 @@
-# Botbuf mode decoder sign-off reports
+# Botbuf mode and trim decoder sign-off reports
 
 # Load the routed layout at both corners
 read_db $::env(RESULTS_DIR)/6_final.odb
