@@ -20,12 +20,13 @@ rmode0 m0src mode0 1k
 xdut vdd 0 inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
-* Bias window as node voltages
+* Bias window and trim code as node voltages
 bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
+btrim_code trim_code 0 v={trim}
 
 .control
-save v(m0src) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+save v(m0src) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi) v(trim_code)
 
 * Check the bias at the starting point
 op
@@ -39,10 +40,13 @@ echo "bias in its window at the operating point"
 tran 0.1n 11u 0 0.5n
 
 * Take each half's final value just before the next edge, or at the end
+* A trim code moves out by design, by up to 0.4 mV a step at the largest step that the
+* trim rows allow, so the check widens by that much at a nonzero code.
 meas tran final_quiet find v(out) at=5.99u
 meas tran final_fast find v(out) at=11u
-if abs(final_quiet - 1.1) > 0.011 | abs(final_fast - 1.1) > 0.011
-  echo "Error: output $&final_quiet V (quiet) or $&final_fast V (fast) is not within 1% of 1.1 V"
+let tolerance = 0.011 + 0.4e-3*abs(v(trim_code)[0])
+if abs(final_quiet - 1.1) > tolerance | abs(final_fast - 1.1) > tolerance
+  echo "Error: output $&final_quiet V (quiet) or $&final_fast V (fast) is not within $&tolerance V of 1.1 V"
   quit
 end
 
