@@ -17,11 +17,11 @@ vin insrc 0 0.425
 rin insrc inp 1k
 
 * Amplifier, load and divider with the probe between them
-xamp vdd 0 inp inn outa mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf_amp
+xamp vdd 0 inp inn tap outa mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 botbuf_amp
 xcl outa 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 vprb outb outa dc 0 ac 1
 iprb 0 outb dc 0 ac 0
-xfb outb inn 0 botbuf_fb
+xfb outb inn tap 0 botbuf_fb
 cw_inn inn 0 15f
 
 * Bias window as node voltages

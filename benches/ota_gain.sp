@@ -12,16 +12,16 @@ rmode0 m0src mode0 1k
 .include trim_pins.inc
 
 * Build the amplifier as in botbuf_amp
-xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n side_d1 side_o1
+xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n sink source
 + dac5 dac4 dac3 dac2 dac1 dac0 dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n vdd 0 botbuf_ctrl
 xbias vdd 0 vbp botbuf_bias
-xdut vdd 0 vbp inp inn d1 o1 out quiet quiet_n botbuf_ota
+xdut vdd 0 vbp inp inn o1 out quiet quiet_n botbuf_ota
 xcc vdd 0 o1 out quiet quiet_n botbuf_ccomp
-xtrim vdd 0 vbp d1 o1 side_d1 side_o1 dac5 dac4 dac3 dac2 dac1 dac0
+xtrim vdd 0 vbp tap sink source dac5 dac4 dac3 dac2 dac1 dac0
 + dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n botbuf_trim
 
 * Close the loop and load the output
-xfb out inn 0 botbuf_fb
+xfb out inn tap 0 botbuf_fb
 vin insrc 0 dc 0.425 ac 1
 rin insrc inp 1k
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56

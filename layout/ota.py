@@ -323,7 +323,6 @@ def draw(layout):
     label(cell, "met2", "inn", pair.gate_x[1], pair_gate_bus["inn"])
     label(cell, "met2", "inp", pair.gate_x[3], pair_gate_bus["inp"])
     label(cell, "met2", "o1", stage.gate_x[1], stage_gate_bus["o1"])
-    label(cell, "met3", "d1", trunks[0][1], (min(y for y, _ in d1_stops) + max(y for y, _ in d1_stops)) / 2)
     label(cell, "met3", "out", trunks[3][1], (upper_bus["out"] + second["lower"]["out"]) / 2)
     label(cell, "met2", "quiet", switch.gate_x[0], switch_gate_bus["quiet"])
     label(cell, "met2", "quiet_n", shunt.gate_x[0], shunt_gate_bus["quiet_n"])

@@ -12,8 +12,8 @@ module botbuf_ctrl (
     input  logic       trim0,
     output logic       quiet,
     output logic       quiet_n,
-    output logic       side_d1,
-    output logic       side_o1,
+    output logic       sink,
+    output logic       source,
     output logic       dac5,
     output logic       dac4,
     output logic       dac3,
@@ -33,8 +33,8 @@ module botbuf_ctrl (
     assign quiet_n = ~quiet;
 
     // Trim sign
-    assign side_d1 = ~trim6;
-    assign side_o1 = trim6;
+    assign sink   = ~trim6;
+    assign source = trim6;
 
     // Trim magnitude groups
     assign {dac5, dac4, dac3, dac2, dac1, dac0} = {trim5, trim4, trim3, trim2, trim1, trim0};

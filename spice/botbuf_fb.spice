@@ -1,15 +1,17 @@
 * Botbuf feedback divider
 
-.subckt botbuf_fb out inn vss
+.subckt botbuf_fb out inn tap vss
 
 * Rf, out to inn
+* The trim DAC feeds tap, one unit below out. With out held by the loop, a current there
+* moves inn by 2.5 kohm times the current, a quarter of the divider's own 10 kohm.
 * Eight equal 5 kohm units (A for Rf, B for Rg) let the layout interleave the halves.
 * At w = 2 um a unit has 162.3 ohm/um of body and 160 ohm of head at 27 C, so
 * l = 29.565 um makes 5.00 kohm. The 118 um2 of body per unit keeps the ratio's
 * mismatch near 0.5 mV at the input. The body terminal is the substrate under the
 * field oxide, so it goes to vss.
-xra1 out ra1 vss sky130_fd_pr__res_high_po w=2 l=29.565
-xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=29.565
+xra1 out tap vss sky130_fd_pr__res_high_po w=2 l=29.565
+xra2 tap ra2 vss sky130_fd_pr__res_high_po w=2 l=29.565
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=29.565
 xra4 ra3 inn vss sky130_fd_pr__res_high_po w=2 l=29.565
 

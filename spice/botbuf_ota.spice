@@ -1,6 +1,6 @@
 * Botbuf two-stage Miller OTA
 
-.subckt botbuf_ota vdd vss vbp inp inn d1 o1 out quiet quiet_n
+.subckt botbuf_ota vdd vss vbp inp inn o1 out quiet quiet_n
 
 * Tail
 xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 6 bias units, 60 uA

@@ -14,7 +14,7 @@ module botbuf_ctrl_tb;
     logic            drive_pins;
     wire  [PINS-1:0] pins;
 
-    wire quiet, quiet_n, side_d1, side_o1;
+    wire quiet, quiet_n, sink, source;
     wire dac5, dac4, dac3, dac2, dac1, dac0;
     wire dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n;
     wire [OUTPUTS-1:0] outputs;
@@ -23,7 +23,7 @@ module botbuf_ctrl_tb;
     int checks;
 
     string output_names[OUTPUTS] = '{
-        "quiet", "quiet_n", "side_d1", "side_o1",
+        "quiet", "quiet_n", "sink", "source",
         "dac5", "dac4", "dac3", "dac2", "dac1", "dac0",
         "dac5_n", "dac4_n", "dac3_n", "dac2_n", "dac1_n", "dac0_n"
     };
@@ -43,8 +43,8 @@ module botbuf_ctrl_tb;
         .trim0  (pins[0]),
         .quiet  (quiet),
         .quiet_n(quiet_n),
-        .side_d1(side_d1),
-        .side_o1(side_o1),
+        .sink(sink),
+        .source(source),
         .dac5   (dac5),
         .dac4   (dac4),
         .dac3   (dac3),
@@ -60,7 +60,7 @@ module botbuf_ctrl_tb;
     );
 
     // Outputs in port order, quiet at the top
-    assign outputs = {quiet, quiet_n, side_d1, side_o1,
+    assign outputs = {quiet, quiet_n, sink, source,
                       dac5, dac4, dac3, dac2, dac1, dac0,
                       dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n};
 
@@ -122,8 +122,8 @@ module botbuf_ctrl_tb;
 
         if (quiet_n !== ~quiet)
             report($sformatf("code %b gives quiet_n %b against quiet %b", code_drive, quiet_n, quiet));
-        if (side_d1 !== ~side_o1)
-            report($sformatf("code %b gives side_d1 %b against side_o1 %b", code_drive, side_d1, side_o1));
+        if (sink !== ~source)
+            report($sformatf("code %b gives sink %b against source %b", code_drive, sink, source));
         if ({dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n} !== ~{dac5, dac4, dac3, dac2, dac1, dac0})
             report($sformatf("code %b gives dac %b against dac_n %b", code_drive,
                              {dac5, dac4, dac3, dac2, dac1, dac0},
