@@ -4,35 +4,41 @@ Botbuf datasheet
 Botbuf is a self-biased buffer that drives the 10 pF sample capacitor of an ADC on SKY130.
 It takes an input from 0.3 to 0.55 V and gives a non-inverting gain of 2, so the output spans
 0.6 to 1.1 V. A 0.25 V step settles to 0.1% within 400 ns from 1.7 to 1.9 V and from -40 to
-85 C. The buffer needs only vdd, ground and two static mode pins, because a beta-multiplier
-reference inside it sets every bias current.
+85 C. The buffer needs only vdd, ground, two static mode pins and seven static trim pins,
+because a beta-multiplier reference inside it sets every bias current.
 
 The amplifier is a two-stage Miller OTA. Its first stage is a PMOS pair with an NMOS mirror
 load, and its second an NMOS common-source stage with a PMOS current-source load. A divider of
 four 5 kohm res_high_po units in each leg (40 kohm in total) sets the gain, and a 0.5 pF MIM
 capacitor across the upper leg adds a lead near crossover. A switched MIM compensation bank
-and a split second stage give a fast mode and a quiet mode.
+and a split second stage give a fast mode and a quiet mode. A current DAC on the divider
+trims the input offset.
 
 Block diagram
 -------------
 
 ::
 
-   mode1, mode0 --> [botbuf_mode] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+   mode1, mode0,
+   trim6..trim0 ---> [botbuf_ctrl] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+                                  --> sink, source, dac5..dac0, dac5_n..dac0_n --> botbuf_trim
 
    [botbuf_bias] --vbp--> [botbuf_ota] --o1--+--[botbuf_ccomp: Rz, Cc1, Cc2]--+
     beta multiplier        ^       ^          |                                |
     and start-up     inp --+       |          +------ M6 / M7 second stage ----+--> out --> 10 pF
                                    |                                           |
                                    +---- inn ---- [botbuf_fb: Rf || Cf, Rg] <--+
+                                                         ^ tap, one unit below out
+                      vbp --> [botbuf_trim: 63 units] ---+
 
-The OTA, the compensation bank and the bias reference are drawn. The divider and the mode
-decoder are not drawn yet.
+The OTA, the compensation bank and the bias reference are drawn. The divider, the trim DAC
+and the decoder are not drawn yet.
 
 Ports
 -----
 
-The subcircuit is ``botbuf vdd vss inp out mode1 mode0``.
+The subcircuit is ``botbuf vdd vss inp out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1
+trim0``.
 
 ======  =========  ====================  ==================================================
 Port    Direction  Range                 Function
@@ -43,6 +49,13 @@ inp     input      0.3 to 0.55 V         signal input, gain of 2 to out
 out     output     0.6 to 1.1 V          drives the 10 pF sample capacitor
 mode1   input      0 V or vdd, static    mode code, high bit
 mode0   input      0 V or vdd, static    mode code, low bit
+trim6   input      0 V or vdd, static    trim sign, high lowers out
+trim5   input      0 V or vdd, static    trim magnitude, 32 steps
+trim4   input      0 V or vdd, static    trim magnitude, 16 steps
+trim3   input      0 V or vdd, static    trim magnitude, 8 steps
+trim2   input      0 V or vdd, static    trim magnitude, 4 steps
+trim1   input      0 V or vdd, static    trim magnitude, 2 steps
+trim0   input      0 V or vdd, static    trim magnitude, 1 step
 ======  =========  ====================  ==================================================
 
 Modes
@@ -80,8 +93,8 @@ Output
    Connect out to the sample capacitor, which is 10 pF at nominal and spans 8.9 to 11.2 pF
    over the capacitor corners. The stability and settling figures hold for that load.
 
-Mode pins
-   Tie mode1 and mode0 to vss or vdd, or drive them from static logic. The benches drive
+Mode and trim pins
+   Tie mode1, mode0 and trim6 to trim0 to vss or vdd, or drive them from static logic. The benches drive
    them through 1 kohm with 1 ns edges. A change of mode disturbs the output for up to half
    a microsecond (see below), so change the mode only between conversions.
 
@@ -135,6 +148,78 @@ ff_hot     0.248                 0.034                  420                 45
 
 Allow at least 0.5 us after a change to quiet mode, and 0.1 us after a change to fast mode,
 before you take a sample. The project's function bench samples 2 us after every change.
+
+Offset trim
+-----------
+
+Seven static pins trim the input offset. trim6 is the sign and trim5 to trim0 the magnitude,
+so the code runs from -63 to +63 in steps of about 0.105 mV at tt. A current DAC of 63 equal
+units sources or sinks the magnitude's current at the divider node one unit below out, where
+2.5 kohm turns it into an offset without unbalancing the input pair. Magnitude 0 puts no
+current into the divider whatever the sign, so code 0 (all pins low) is the untrimmed part,
+and every other figure in this datasheet is taken there.
+
+=====  ============  ============================  ==========================================
+trim6  trim5..trim0  Code                          Effect on v(out)/2 - v(inp)
+=====  ============  ============================  ==========================================
+0      0             0, untrimmed                  none
+0      1 to 63       +1 to +63                     raised by the code times one LSB
+1      0             -0                            none, the same as code 0
+1      1 to 63       -1 to -63                     lowered by the magnitude times one LSB
+=====  ============  ============================  ==========================================
+
+A positive code raises out and a negative code lowers it. The DAC's unit current is a
+voltage over res_high_po, so the step follows the divider's own resistor over process and
+temperature. At tt the average step moves by -0.8% at -40 C and +1.3% at 85 C.
+
+The table gives the sweep of every code at nominal matching, fast mode and inp = 0.425 V
+(trim_sweep bench, the OTA, the bank and the bias extracted, the DAC, the divider and the
+decoder as schematics, ``signoff sim`` runs of the tree that the results below come from).
+
+=========  =================  =================  ===================  ==============
+Corner     Average LSB (mV)   Largest step (mV)  Full-scale shift     Steps (LSB)
+                                                 (mV, smaller side)
+=========  =================  =================  ===================  ==============
+tt         0.105              0.108              6.61                 0.99 to 1.03
+ss_cold    0.100              0.102              6.30                 0.99 to 1.02
+ss_hot     0.102              0.104              6.40                 0.99 to 1.03
+ff_cold    0.108              0.111              6.82                 0.99 to 1.02
+ff_hot     0.112              0.115              7.04                 1.00 to 1.02
+=========  =================  =================  ===================  ==============
+
+The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
+untrimmed offset sigma is 1.40 mV, so the range covers about 4.5 sigma at every corner.
+
+Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
+
+1. Set code 0 and read the offset, v(out)/2 - v(inp).
+2. Set trim6 high if the offset is positive, low otherwise.
+3. From trim5 down to trim0, set each bit and read the offset again. Keep the bit while the
+   offset keeps the sign that it had at code 0, and clear it otherwise.
+4. Read the offset at the code found and at the next code up (magnitude plus one, if it is
+   below 63), and keep the one with the smaller offset.
+5. Store the code in the chip's own memory and drive the seven pins from it. Botbuf holds no
+   register.
+
+Never treat trim6 as a magnitude bit. At magnitude 0 it changes nothing, so a search that
+keeps it unless the offset crosses zero always keeps it.
+
+On 16 mismatch samples at tt, the offsets at 27 C ranged from -3.30 to +2.50 mV untrimmed, and
+the search left at most 0.051 mV. With the code held, the residual reads at most 0.178 mV at
+-40 or 85 C, and at most 0.157 mV in quiet mode, because quiet mode has a systematic offset of
+its own about 0.1 mV below fast mode's. The function sequence from a supply ramp reads at most
+0.098% at each sample's code. The untrimmed offsets move by +0.07 to +0.13 mV from 27 to
+-40 C and by -0.08 to -0.13 mV from 27 to 85 C, the same way for every sample.
+
+A full-scale code costs almost nothing elsewhere: the open-loop gain stays within 0.5 dB of
+code 0, both phase margins within 1 degree, the supply current within 0.5 uA and the
+start-up and mode-change recoveries within their rows. PSRR falls from about 70 dB to 54 to
+57 dB at 10 kHz, because the DAC's current moves with the supply by about 10% a volt.
+
+.. figure:: plots/trim_sweep.png
+
+   Offset against the signed trim code at tt, ss_cold and ff_hot, with each step in that
+   sweep's average LSB below (trim_sweep bench).
 
 Electrical characteristics
 --------------------------

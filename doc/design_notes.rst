@@ -456,7 +456,25 @@ Power grid on a small die
 -------------------------
 
 On a 40 x 40 um die the stock sky130hd power grid stopped with PDN-0185, because no met5 strap
-fitted at its 27.2 um pitch. The die is 60 x 60 um.
+fitted at its 27.2 um pitch. The mode decoder's die was then 60 x 60 um. When the decoder took
+the trim pins, a 40 x 40 um die failed the same way: the stock grid needs a core of at least
+about 28.7 x 28.8 um for one VDD and VSS strap pair on met4 and met5. The core is now exactly
+that (63 sites by 11 rows) on a 34.5 x 35.4 um die.
+
+Placement density with 25 pins
+------------------------------
+
+On that core the flow's port buffers and the decoder's cells fill about 34% of the rows, above
+the old target density of 0.3, and placement stopped. The target density is 0.6.
+
+Testbench reference off by two bits
+-----------------------------------
+
+The first testbench of the trim decoder reported 29,184 failures on the correct RTL, because
+its reference placed the dac bits at bit 4 + K of the output vector instead of 6 + K. With
+the index corrected the clean RTL gives no failure, and seven wrong versions of the RTL (the
+reserved code read as fast, the sign swapped either way, two groups crossed, an inverted line
+tied off, quiet_n from mode0 alone, quiet as an exclusive or) give 4,864 to 19,456 each.
 
 Empty antenna report
 --------------------
@@ -464,3 +482,93 @@ Empty antenna report
 A clean ``check_antennas -report_file`` writes an empty file, which cannot be told from a
 report that was never written. The report script writes the count that check_antennas
 returns and the unrouted-net count to its own file, and a missing count fails the run.
+
+Offset trim
+===========
+
+The trim DAC (``spice/botbuf_trim.spice``) sources or sinks a current of 0 to 63 equal units
+at ``tap``, the divider node one 5 kohm unit below out. The figures in these notes come from
+``signoff sim`` runs of the trim_sweep, trim, dcgain, psrr, loopgain, supply, startup and
+mode_change benches, with the OTA, the bank and the bias extracted and the DAC, the divider
+and the decoder as schematics.
+
+Untrimmed drift of the offset
+-----------------------------
+
+Before the DAC was designed, the offset bench ran the same 16 mismatch samples at -40, 27 and
+85 C. Every sample moved by +0.08 to +0.14 mV from 27 to -40 C and by -0.09 to -0.13 mV from 27
+to 85 C, the same way whatever its offset (largest 2.77 mV). That common drift and a residual
+of about half a step at 27 C leave about 0.3 mV of the 0.5 mV temperature row for the DAC's
+own drift, so the trimmed amount may move by no more than about 10% on the largest sample.
+The DAC was aimed at 5%.
+
+Plain copy of the bias drifts with temperature
+----------------------------------------------
+
+The first DAC copied vbp into long lvt PMOS units and injected into d1 or o1. Its step,
+I/gm1, moved with I_D/gm1 of the pair (-21% at -40 C and +16% at 85 C), and 16 searched
+samples read up to 0.62 mV at -40 C against the 0.5 mV row. The unit current is now a
+voltage over res_high_po: the VGS of a diode-connected nfet_01v8 fed by a 134 nA copy of vbp,
+less the VGS of an nfet_01v8_lvt, drives about 0.67 uA through 88 kohm. The lvt device's
+width sets the density term that cancels the drift. With the DAC still on the first stage,
+widths of 4, 6.5, 8 and 10 um gave a worst drift of the trimmed amount of -2.9%, -1.8%,
+-1.8% and -2.3%, and 8 um was kept. With the DAC on the divider the
+average step moves by -0.8% at -40 C and +1.3% at 85 C at tt.
+
+Groups written as one wide device
+---------------------------------
+
+The first DAC wrote each binary group as one device of 2^K fingers. Its ss_cold range was
+4.84 mV and its steps spread from 0.69 to 1.40 LSB, because the kit scales a device's corner
+shift of threshold with its total width, so a wide group moved away from the single unit at
+ss and ff. Every unit and every reference diode unit is now an instance of its own
+(pfet_01v8, 1/20), and the steps lie within 0.98 to 1.03 LSB at every corner.
+
+Open-loop gain at a full-scale code
+-----------------------------------
+
+With the DAC on d1 or o1 as planned, the dcgain row read 54.7 dB at ss_cold at code -63
+(59.96 dB at +63), and 57.6 to 58.7 dB at tt, ss_hot and ff_cold, against 60 dB. The loop
+gain at 10 Hz moved by only 0.2 dB, so the drop is in the ratio of out to v(inp) - v(inn): a
+trimmed part runs its pair at currents that differ by the trim current, and the tail's and the
+pair's output conductances then turn the input common mode into a differential current. The
+same current from an ideal source gave the same figures, and an ideal tail lifted ss_cold only
+to 59.6 dB, so no DAC on the first stage's outputs could meet the row at full scale, even at
+the 5 mV range. The DAC now feeds the divider instead, at the node one unit below out, where
+2.5 kohm turns the current into an offset without unbalancing the pair. The full-scale gain
+reads 65.2 dB at ss_cold, within 0.5 dB of code 0, and 66.9 to 68.9 dB at the other corners.
+The OTA keeps its ports, and d1 is not brought out.
+
+Steering switches starved at 1.7 V
+----------------------------------
+
+On the divider the bus sits at tap, 7/8 of out (0.53 to 0.96 V), or at the sink mirror's gate.
+The NMOS steering switches with their gates at vdd then had too little overdrive at ss with
+1.7 V, and the ss_cold sweep read a 3.2 mV range with a step of -10.9 LSB. Each group and
+each sign path now reaches the bus through a transmission gate of lvt devices. The decoder
+already gave both levels of every line, so the gate lines did not change.
+
+Supply difference below zero
+----------------------------
+
+The supply bench prints the change in supply current from code 0 to the bench's code. At
+-63 the DAC's current moves from the dump to the signal path and the change is -0.43 to
++0.40 uA, and signoff fails a figure that meets a lone maximum only by being negative. The row
+supply_trim_full_scale therefore bounds the change from -10 to +10 uA, which also holds the
+change at most 10 uA above code 0.
+
+Mode-change level check at a full-scale code
+--------------------------------------------
+
+The mode-change bench voids a run whose output is not within 1% of 1.1 V. At code 63 the
+output sits 12.8 mV high by design, and the run voided at tt. The check now widens by 0.4 mV
+a step of the code, twice the largest step that trim_lsb allows, and is unchanged at code 0.
+
+Vectors lost at the next operating point
+----------------------------------------
+
+In ngspice each ``op`` starts a new plot, and a vector first made with ``let`` after an op is
+gone after the next one, so the first trim search stopped at "no such vector". The search
+keeps its figures in control variables (``set``) and the sweep makes its loop vectors before
+the first solve.
+

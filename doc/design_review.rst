@@ -192,3 +192,71 @@ The model, the mode decoder's testbench and flow, and the datasheet added the ca
        model bench reads Cc = 1.05 pF and a crossover of 15.9 MHz instead of 3.11 pF and
        7.70 MHz.
      - row phase_margin_fast; fault cc1_one_unit
+
+Review of the offset trim
+-------------------------
+
+The plan's offset trim was reviewed before the DAC was designed, by hand from the measured
+I_D/gm1 of the pair and the kit's mismatch constants, with no simulation. The last column
+names what covers each case in the built design. Building the DAC added the case T7, which
+moved the DAC from the first stage to the divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Case
+     - Repair
+     - Covered by
+   * - T1
+     - With five magnitude bits, a 70 nA unit copied from the bias gives 0.249 mV a step at
+       ff_hot and 4.4 mV full scale at ss_cold, because I_D/gm1 spreads 1.74 times over the
+       corners.
+     - A sign and six magnitude bits, and a unit current that follows 1/R, so the step is
+       the unit current times 2.5 kohm of the divider's own resistor. The average step is
+       0.100 to 0.112 mV over the five corners.
+     - rows trim_lsb, trim_range, trim_step_min and trim_step_max at every corner
+       (trim_sweep bench)
+   * - T2
+     - A full-scale code with no mismatch is an offset of 6 to 8 mV, so the function row
+       reads about 2% and the settle bench voids both edges on its own gain check.
+     - Function and settling stay at code 0. The full-scale codes run the gain, both phase
+       margins, PSRR, supply, start-up, both mode changes and noise, and the trimmed
+       function row runs each searched sample at its own code.
+     - rows ending in _trim_full_scale at every corner (noise at ss_hot, printed); row
+       trimmed_function on 16 samples
+   * - T3
+     - A 0.2 mV residual row against a 0.194 mV step leaves no room for an uneven step, and
+       the 0.5 mV temperature row also carries the 27 C residual and the untrimmed drift.
+     - The search keeps the better of the code found and the next one up. The untrimmed
+       drift of the 16 samples was measured first (0.08 to 0.14 mV, the same sign for every
+       sample) and the DAC's own drift was held under 2%.
+     - rows trim_residual and trim_residual_temp on 16 samples; the trim bench prints the
+       untrimmed offsets and their drift beside them
+   * - T4
+     - The stock flow's netlist of the decoder holds port buffers and cells that Yosys alone
+       never wrote, has no power pins, and its die straps met4 and met5 over the MIM layer.
+     - Not built yet. The decoder's rows simulate the netlist that Yosys writes, and the
+       flow judges its own routed layout. The routed netlist with power pins is part of the
+       whole buffer drawn as one macro.
+     - rows logic_bench and flow_*; the macro's LVS, when it is drawn
+   * - T5
+     - A search that treats the sign as a magnitude bit keeps it at magnitude 0, where it
+       injects nothing, and half the samples end at full scale on the wrong side.
+     - The sign comes from the code-0 reading, then only magnitude bits are searched. The
+       bias window is checked after every operating point, and the deck sets no seed.
+     - row trim_residual; fault trim_sign_swapped (every sample ends at 6.3 to 10.0 mV)
+   * - T6
+     - A compensation bank folded with dummies on every side takes about 17,000 um2.
+     - Not built yet. The bank is still the drawn row of eleven units.
+     - the drawn bank's area, when the macro is drawn
+   * - T7
+     - A DAC on d1 or o1 runs the pair at currents that differ by the trim current, so the
+       tail's and the pair's output conductances turn the input common mode into a
+       differential current. The dcgain row read 54.7 dB at ss_cold at code -63, and an
+       ideal tail lifted it only to 59.6 dB.
+     - The DAC sources or sinks its current at the divider node one unit below out, where
+       2.5 kohm turns it into an offset and the pair stays balanced. d1 stays inside the
+       OTA. The full-scale gain is within 1 dB of code 0 at every corner.
+     - row open_loop_gain_trim_full_scale at every corner

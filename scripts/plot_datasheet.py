@@ -25,6 +25,7 @@ DPI = 100
 SOURCE = "signoff sim, extracted core"
 STEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
 STARTUP_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TRIM_CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 class PlotError(RuntimeError):
@@ -41,6 +42,10 @@ class Run:
         command = ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, "--samples", "0"]
         if self.quiet is not None:
             command += ["--at", f"quiet={self.quiet}"]
+
+        # Hold the trim at code 0, so the full-scale rows add no runs of their own
+        if self.bench != "trim_sweep":
+            command += ["--at", "trim=0"]
         return command + ["--out", str(self.folder.relative_to(ROOT))]
 
     def execute(self):
@@ -213,20 +218,47 @@ def mode_change(run):
     save(figure, "mode_change.png")
 
 
+def trim_sweep(runs):
+    """Offset against the signed trim code at each corner, with each step in that sweep's LSB below."""
+    figure, (offset, step) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 1])
+    for run in runs:
+        table = wave.read(run.path, ["sign", "magnitude", "code", "vos_mv"], scale="index")
+        points = sorted((code, vos) for sign, magnitude, code, vos in
+                        zip(table["sign"], table["magnitude"], table["code"], table["vos_mv"]) if not (sign == 1 and magnitude == 0))
+        codes = [code for code, _ in points]
+        values = [vos for _, vos in points]
+        label = f"{run.corner}, LSB {run.figures['average_lsb_mv'] * 1e3:.0f} uV, range {run.figures['range_mv']:.2f} mV"
+        line, = offset.plot(codes, values, label=label)
+        average = run.figures["average_lsb_mv"]
+        step.plot(codes[1:], [(later - earlier) / average for earlier, later in zip(values, values[1:])], color=line.get_color())
+
+    offset.set_ylabel("v(out)/2 - v(inp) (mV)")
+    offset.legend(fontsize=7)
+    offset.grid(color="0.9")
+    step.set_ylabel("step (LSB)")
+    step.set_ylim(0, 2)
+    step.set_xlabel("signed trim code (negative: trim6 = 1)")
+    figure.suptitle(f"Offset against trim code, fast mode (trim_sweep bench, {SOURCE})", fontsize=9)
+    figure.tight_layout()
+    save(figure, "trim_sweep.png")
+
+
 def main():
     settle_runs = [Run("settle", corner, "settle", ["rise_ns", "fall_ns"]) for corner in STEP_CORNERS]
     loop_runs = [Run("loopgain", "tt", "loopgain", ["pm_deg", "crossover_mhz"], quiet=quiet) for quiet in (0, 1)]
     startup_runs = [Run("startup", corner, "startup", ["bias_us", "entry_vdd"]) for corner in STARTUP_CORNERS]
     mode_run = Run("mode_change", "tt", "mode_change",
                    ["recovery_quiet_us", "recovery_fast_us", "kick_quiet_mv", "kick_fast_mv"])
+    trim_runs = [Run("trim_sweep", corner, "trim_sweep", ["average_lsb_mv", "range_mv"]) for corner in TRIM_CORNERS]
 
     try:
-        run_all([*settle_runs, *loop_runs, *startup_runs, mode_run])
+        run_all([*settle_runs, *loop_runs, *startup_runs, mode_run, *trim_runs])
         PLOT_FOLDER.mkdir(parents=True, exist_ok=True)
         step_response(settle_runs)
         loop_gain(*loop_runs)
         startup(startup_runs)
         mode_change(mode_run)
+        trim_sweep(trim_runs)
     except (PlotError, wave.WaveError) as error:
         print(f"plots: Error: {error}", flush=True)
         return 1

@@ -10,7 +10,7 @@
 * cancels. The chain has no loop and starts with the bias.
 xfeed na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 134 nA from vbp, 32 um2 for matching
 xn1 na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 0.5 at 134 nA, near weak inversion
-xn2 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 1 at 640 nA, flat current from -40 to 85 C
+xn2 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 1 at 670 nA, flat current from -40 to 85 C
 xr1 nr r1 vss sky130_fd_pr__res_high_po w=1 l=67 $ bias resistor's width, 88 kohm in four bars
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=67 $ as xr1
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=67 $ as xr1
@@ -38,7 +38,7 @@ xd15 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2
 xd16 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Group 5, 32 units
-xu5_01 g5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 nA, longest L for 1.4% sigma a unit
+xu5_01 g5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 42 nA, 0.105 mV on 2.5 kohm, long for 1.4% sigma a unit
 xu5_02 g5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_03 g5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_04 g5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
