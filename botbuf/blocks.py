@@ -14,8 +14,9 @@ from botbuf import wave
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice/botbuf.spice"
-SETTLE_DECK = ROOT / "benches/settle.sp"
-BIAS_WINDOW = ROOT / "benches/bias_window.inc"
+BENCHES = ROOT / "benches"
+SETTLE_DECK = BENCHES / "settle.sp"
+BIAS_WINDOW = BENCHES / "bias_window.inc"
 
 SOURCE_OHMS = 1e3
 LOAD = "sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56"
@@ -27,6 +28,7 @@ MID_HZ = 1e6
 NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 SECOND_STAGE_TOP = 1.0
 OUT_SWEEP = tuple(round(0.45 + 0.05 * step, 2) for step in range(17))
+TRIM_PINS = tuple(f"trim{bit}" for bit in range(6, -1, -1))
 
 # ngspice lines that void a run, as signoff reads them
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -66,7 +68,16 @@ def subcircuit_body(name, path=TOP):
     found = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", text)
     if not found:
         raise BlockError(f"{path} holds no subcircuit {name}")
-    lines = [line for line in found[1].splitlines() if line.strip() and not line.startswith("*")]
+    lines = []
+    for line in found[1].splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+
+        # Join a continuation to its element, so that a selection keeps the whole instance
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
     return [re.sub(r"(?<=\s)vss(?=\s|$)", "0", line) for line in lines]
 
 
@@ -119,6 +130,8 @@ def supplies(quiet, bias_check=True):
         f"rmode1 m1src mode1 {SOURCE_OHMS:g}",
         f"vmode0 m0src 0 {{{int(quiet)}*vdd}}",
         f"rmode0 m0src mode0 {SOURCE_OHMS:g}",
+        "* Trim pins at code 0, the untrimmed part",
+        *(f"r{pin} {pin} 0 {SOURCE_OHMS:g}" for pin in TRIM_PINS),
     ]
     if bias_check:
         lines += [f'.include "{BIAS_WINDOW}"', "bwindow_lo window_lo 0 v={nr_lo}", "bwindow_hi window_hi 0 v={nr_hi}"]
@@ -204,7 +217,7 @@ def admittance(setting, name, title, elements, ports, quiet, sweeps=()):
 
 def amplifier(setting, quiet, point):
     """The OTA with its decoder and wiring, every port held at the operating point: Y-parameters and stage transfers."""
-    elements = [line for line in subcircuit_body("botbuf_amp") if not re.match(r"(?i)(xcc|xbias)\s", line)]
+    elements = [line for line in subcircuit_body("botbuf_amp") if not re.match(r"(?i)(xcc|xbias|xtrim|cw_tap)\s", line)]
     ports = [(node, point[f"{node}_v"]) for node in NODES]
     sweeps = [
         "* Sweep each stage's input across its range",
@@ -246,7 +259,7 @@ def surface(path, outer):
 
 
 def bank(setting, quiet, point):
-    elements = [line for line in subcircuit_body("botbuf_amp") if re.match(r"(?i)(xcc|xmode)\s", line)]
+    elements = [line for line in subcircuit_body("botbuf_amp") if re.match(r"(?i)(xcc|xctrl)\s", line)]
     return admittance(setting, "bank", "Botbuf model: compensation bank", elements, [("o1", point["o1_v"]), ("out", point["out_v"])], quiet)
 
 
@@ -256,8 +269,12 @@ def divider(setting, quiet, point):
 
 
 def bias(setting, point):
-    elements = [line for line in subcircuit_body("botbuf_amp") if re.match(r"(?i)xbias\s", line)]
-    return admittance(setting, "bias", "Botbuf model: bias line", elements, [("vbp", point["vbp_v"])], 0)
+    elements = [line for line in subcircuit_body("botbuf_amp") if re.match(r"(?i)(xbias|xtrim|xctrl)\s", line)]
+
+    # Hold the trim DAC's output at its rest, one divider unit of four below out, so it loads vbp alone
+    tap = point["out_v"] - (point["out_v"] - point["inn_v"]) / 4
+    elements.append(f"vtap tap 0 dc {tap:.9g}")
+    return admittance(setting, "bias", "Botbuf model: bias line with the trim DAC on it", elements, [("vbp", point["vbp_v"])], 0)
 
 
 def load(setting, point):
@@ -321,10 +338,9 @@ def transistor_settling(setting):
     lines = SETTLE_DECK.read_text().splitlines()
     body = []
     for line in lines[1:]:
-        if re.match(r"(?i)\.include\s+\S*botbuf\.spice", line):
-            body.append(f'.include "{TOP}"')
-        elif re.match(r"(?i)\.include\s+\S*bias_window\.inc", line):
-            body.append(f'.include "{BIAS_WINDOW}"')
+        included = re.match(r"(?i)\.include\s+\"?([^\"\s]+)", line)
+        if included:
+            body.append(f'.include "{(BENCHES / included[1]).resolve()}"')
         elif line.strip().lower() == ".end":
             continue
         else:

@@ -191,6 +191,17 @@ def test_raw_file_read():
     assert vectors["inoise_spectrum"] == pytest.approx([2e-8, 1e-8])
 
 
+def test_continued_instance_kept_whole():
+    lines = blocks.subcircuit_body("model_amp", CASES / "model_top.spice")
+    assert lines[0] == "xctrl mode1 trim1 trim0 quiet dac1 dac0 vdd 0 model_ctrl"
+    assert [line.split()[0] for line in lines] == ["xctrl", "xota", "cw_out"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.subcircuit_body("model_ctrl", CASES / "model_top.spice")
+
+
 def test_missing_printed_value_fails():
     with pytest.raises(blocks.BlockError):
         blocks.printed("inp_v = 0.425\n", ["inp_v", "o1_v"])
