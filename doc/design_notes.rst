@@ -426,6 +426,12 @@ bench on the extracted core.
      - 33.2
      - 2.5
      - 3.0
+   * - 5. The own capacitance of o1 and out following its node's voltage
+     - 2.7
+     - 22.5
+     - 27.8
+     - 1.9
+     - 2.0
 
 The miss is not in the slewing. The model's output crosses each 0.1 V level of both steps
 within 3 ns of the transistors', and its overshoot after the slewing lies within 4 mV of theirs
@@ -438,6 +444,27 @@ voltages, each of the model's stages gives its current within about 1 uA, and a 
 for 20 ns moves out by about 1.5 mV, so the stages would need ten times that accuracy. The
 records of ``make records`` show the same jumps against the load (tt rise 78 ns at 8 pF,
 100 ns at 9 pF). The row stays in ``signoff/pending``.
+
+The records of the third, fourth and fifth attempts, each with the command that made it and
+the model bench's figures at the five corners, are in ``doc/records``. The third and fourth
+were run again from their own commits (4a6748b, which adds the model bench to the third
+model's configuration, and cb3dbce) and gave the figures above. The fifth reads the OTA's own
+capacitance at o1 and at out at 1 MHz from a block run with o1 moved 0.2 V about its rest and
+out from 0.45 to 1.25 V, and moves each diagonal entry of the nodal equations with its curve.
+At ss_hot o1 falls about 90 mV in the rising step while M6 nearly turns off, and C(o1) drops
+about 5%. The model's overshoot fell from 1.43 to 1.29 mV, against the transistors' 0.98 mV
+and a band of 1.10 mV. It ran on the first trim DAC's tree (30dad88, the block runs adapted
+to the trim pins and ``doc/records/model_agreement_5.patch`` applied), where the transistors'
+falling step at ss_cold undershoots by 0.592 mV against a 0.600 mV band, so ss_cold jumped
+as well. The fifth model is slightly worse than the fourth at ss_cold and ff_hot, so the
+fourth stays.
+
+With the final trim DAC on the divider, the fourth model reads 2.70, 17.1, 4.30, 2.24 and
+2.67% at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim signoff/botbuf.toml model``
+on the tree of the trim's first sign-off run). The transistors' rising step at ss_hot now
+leaves the band last at 106.4 ns, against the model's 108.9 ns, and their falling step at
+ss_cold at 124.9 ns, against the model's 103.6 ns, so the jump has moved from ss_hot to
+ss_cold. The row stays pending, now missed at ss_cold.
 
 Logic and flow
 ==============

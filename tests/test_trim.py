@@ -47,24 +47,16 @@ def test_function_takes_the_worst_sample_late_and_early():
     assert figures(table="trim_function_early.txt")["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
 
 
-def test_dead_bias_in_the_function_run_fails():
-    with pytest.raises(wave.WaveError, match="out of its window"):
-        figures(table="trim_function_dead.txt")
-
-
-def test_unfinished_search_fails():
-    with pytest.raises(wave.WaveError, match="did not finish"):
-        figures(log="trim_search_unfinished.log")
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(wave.WaveError, match="not a number"):
-        figures(log="trim_search_garbled.log")
-
-
-def test_code_between_steps_fails():
-    with pytest.raises(wave.WaveError, match="whole number"):
-        figures(log="trim_search_half_code.log")
+@pytest.mark.parametrize("log, table, message", [
+    ("trim_search.log", "trim_function_dead.txt", "out of its window"),
+    ("trim_search_unfinished.log", "trim_function.txt", "did not finish"),
+    ("trim_search_garbled.log", "trim_function.txt", "not a number"),
+    ("trim_search_half_code.log", "trim_function.txt", "whole number"),
+])
+def test_bad_run_fails(log, table, message):
+    # A dead bias in the function run, a search that stopped, a garbled figure and a code between steps
+    with pytest.raises(wave.WaveError, match=message):
+        figures(log=log, table=table)
 
 
 def test_post_script_prints_the_figures(tmp_path):

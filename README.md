@@ -4,17 +4,22 @@ Botbuf is a self-biased ADC driver buffer for a SKY130 image-sensor chip. It tak
 from 0.3 to 0.55 V and drives a 10 pF sample capacitor with a non-inverting gain of 2, so the
 output spans 0.6 to 1.1 V, and settles to 0.1% within 400 ns from 1.7 to 1.9 V and -40 to 85 C.
 The amplifier is a two-stage Miller OTA with a res_high_po feedback divider. A beta-multiplier
-reference biases it, so the chip supplies only vdd, ground and two static mode pins. A switched
-MIM compensation bank gives a fast mode and a quiet mode.
+reference biases it, so the chip supplies only vdd, ground, two static mode pins and seven
+static trim pins. A switched MIM compensation bank gives a fast mode and a quiet mode, and a
+current DAC on the divider trims the input offset.
 
 ```
- mode1, mode0 --> [botbuf_mode] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+ mode1, mode0,
+ trim6..trim0 ---> [botbuf_ctrl] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+                                --> sink, source, dac5..dac0, dac5_n..dac0_n --> botbuf_trim
 
  [botbuf_bias] --vbp--> [botbuf_ota] --o1--+--[botbuf_ccomp: Rz, Cc1, Cc2]--+
   beta multiplier        ^       ^          |                                |
   and start-up     inp --+       |          +------ M6 / M7 second stage ----+--> out --> 10 pF
                                  |                                           |
                                  +---- inn ---- [botbuf_fb: Rf || Cf, Rg] <--+
+                                                       ^ tap, one unit below out
+                    vbp --> [botbuf_trim: 63 units] ---+
 ```
 
 ## Modes
@@ -27,6 +32,16 @@ MIM compensation bank gives a fast mode and a quiet mode.
 
 The pins are static. After a change from fast to quiet at a high output, the empty Cc2 kicks
 the first stage's output, and the output recovers within about 0.5 us.
+
+## Offset trim
+
+trim6 is the sign and trim5 to trim0 the magnitude, so the code runs from -63 to +63 in steps
+of about 0.105 mV at tt. A positive code raises out and a negative code lowers it, and code 0
+(all pins low, or trim6 alone high) is the untrimmed part. The DAC sources or sinks 63 equal
+units of current at the divider node one unit below out, so the input pair stays balanced.
+Its unit current is a voltage over res_high_po, so the step follows the divider's resistor
+over process and temperature. The chip's test program finds the code at 27 C and drives the
+pins from its own memory, and the datasheet gives the search step by step.
 
 ## Results
 
@@ -149,7 +164,7 @@ make test
 
 `make sim` runs the main job, the whole buffer's function bench at tt, and prints its figures.
 `make test` is what CI runs. It sets up its own Python environment, runs the measurement
-tests, regenerates the mode decoder's netlist from its RTL, draws the core's GDS, and runs
+tests, regenerates the mode and trim decoder's netlist from its RTL, draws the core's GDS, and runs
 `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and then
 calls `make test`.
 
@@ -160,9 +175,9 @@ calls `make test`.
 | `make sim` | the whole buffer's function bench at tt, printing its figures |
 | `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner, with the core extracted (the op bench probes devices by their schematic names, so run it with `signoff sim signoff/botbuf.toml op --schematic`) |
 | `make crossings` | the op, startup, loopgain, dcgain and settle benches at the crossing corners, written to `doc/crossings.txt` |
-| `make mode` | the mode decoder's netlist from `rtl/botbuf_mode.sv` |
-| `make logic` | the mode decoder's self-checking Icarus testbench, which prints `failures = N` |
-| `make flow` | the mode decoder through the stock OpenROAD flow into `build/flow`, printing the worst slack at the slow and fast corners and the violation count |
+| `make mode` | the mode and trim decoder's netlist from `rtl/botbuf_ctrl.sv`, written by `scripts/gen_ctrl.py` |
+| `make logic` | the decoder's self-checking Icarus testbench over every code of the nine pins, which prints `failures = N` |
+| `make flow` | the decoder through the stock OpenROAD flow into `build/flow`, printing the worst slack at the slow and fast corners and the violation count |
 | `make layout` | the core's GDS in `build/gds`, drawn by `layout/botbuf_core.py` with `$PYTHON_EXE` |
 | `make picture` | `doc/layout.png` from that GDS |
 | `make plots` | the datasheet's curves in `doc/plots`, each from its own `signoff sim` runs in `build/plots` |
@@ -176,19 +191,20 @@ and their last results are committed in `doc/crossings.txt`.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit for each block, and `botbuf.spice` with the two top levels |
-| `rtl/` | the mode decoder in SystemVerilog |
-| `flow/` | the mode decoder's OpenROAD configuration, constraints, final report script and the script that runs them |
+| `spice/` | one hand-written subcircuit for each block, the generated decoder, and `botbuf.spice` with the two top levels |
+| `rtl/` | the mode and trim decoder in SystemVerilog |
+| `flow/` | the decoder's OpenROAD configuration, constraints, final report script and the script that runs them |
 | `layout/` | the klayout.db script of the core, one module for each block and the shared device routines |
 | `benches/` | ngspice testbenches, one for each figure |
 | `botbuf/` | the behavioural model, its block runs, and the measurements that the benches run |
 | `signoff/` | the sign-off configurations, the locked limits, the shared benches and block corners in `parts/` and the open items |
-| `scripts/` | the mode decoder's netlist generator, the crossing sweep, the layout picture and the datasheet's curves |
-| `tests/` | tests of the measurements and the model, their cases, the mode decoder's testbench in `logic/` and the planted faults |
-| `doc/` | the datasheet and its curves, the design review, the design notes, the crossing results, the model's records and the layout picture |
+| `scripts/` | the decoder's netlist generator, the crossing sweep, the layout picture and the datasheet's curves |
+| `tests/` | tests of the measurements and the model, their cases, the decoder's testbench in `logic/` and the planted faults |
+| `doc/` | the datasheet and its curves, the design review, the design notes, the crossing results, the model's records, the records of the model's attempts in `records/` and the layout picture |
 
 The benches load the output with a kit MIM capacitor of 10.0 pF at nominal, which moves with
 the capacitor corner (11.2 pF at ss, 8.9 pF at ff), and drive the input through 1 kohm with
-1 ns edges. Every bench that starts from an operating point voids its run when the
+1 ns edges. They drive the mode and trim pins through 1 kohm too, with the trim at code 0
+unless the bench is a trim bench or a row sets a full-scale code. Every bench that starts from an operating point voids its run when the
 beta-multiplier resistor voltage is outside 20% of its expected value, so a solve that lands
 in the reference's zero-current state gives no figure.
