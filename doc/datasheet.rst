@@ -72,15 +72,15 @@ mode1  mode0  Mode               Compensation         Second-stage current
 1      x      reserved (quiet)   9 pF                 100 uA
 =====  =====  =================  ===================  ======================
 
-Use fast mode for conversion. Quiet mode has a lower crossover (2.85 against 7.88 MHz at tt)
+Use fast mode for conversion. Quiet mode has a lower crossover (2.85 against 7.87 MHz at tt)
 and a larger phase margin, and draws 100 uA less in the second stage.
 
 Integration
 -----------
 
 Supply
-   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 277.4 uA at tt, divider
-   included (supply bench, extracted core, in the sign-off run of commit 5e5d376). The
+   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 280.9 uA at tt, divider
+   and trim DAC included (supply bench, extracted core, in the sign-off run of commit 92bdd10). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
    start-up figures below are for a ramp from 0 V in 10 us.
 
@@ -100,21 +100,21 @@ Mode and trim pins
 
 Settling
    In fast mode a 0.25 V input step that moves out from 0.6 to 1.1 V, or back, settles to
-   0.1% of its final value within 153.2 ns at the three corners below. The time is
+   0.1% of its final value within 153.8 ns at the three corners below. The time is
    measured from the input edge's midpoint (settle bench, extracted core, runs of
    ``make plots``).
 
    =========  ===========  ===========
    Corner     Rise (ns)    Fall (ns)
    =========  ===========  ===========
-   tt         103.8        108.8
-   ss_cold    153.2        105.0
-   ff_hot     80.9         87.5
+   tt         104.6        109.9
+   ss_cold    153.8        124.9
+   ff_hot     81.2         87.7
    =========  ===========  ===========
 
 Start-up
    The bias reference reaches its final state before the 10 us supply ramp ends, at every
-   corner. v(nr) comes within 1% of its final value at a supply of 1.627 V (ss_hot) to
+   corner. v(nr) comes within 1% of its final value at a supply of 1.626 V (ss_hot) to
    1.839 V (ff_cold), below the final supply of each corner (startup bench, extracted core,
    runs of ``make plots``).
 
@@ -141,9 +141,9 @@ mode decoder as schematics.
 =========  ====================  =====================  ==================  ===================
 Corner     Fast to quiet (us)    Quiet to fast (us)     Kick to quiet (mV)  Kick to fast (mV)
 =========  ====================  =====================  ==================  ===================
-tt         0.291                 0.049                  381                 34
-ss_cold    0.465                 0.065                  325                 26
-ff_hot     0.248                 0.034                  420                 45
+tt         0.289                 0.049                  381                 34
+ss_cold    0.466                 0.065                  325                 26
+ff_hot     0.248                 0.033                  420                 45
 =========  ====================  =====================  ==================  ===================
 
 Allow at least 0.5 us after a change to quiet mode, and 0.1 us after a change to fast mode,
@@ -174,7 +174,7 @@ temperature. At tt the average step moves by -0.8% at -40 C and +1.3% at 85 C.
 
 The table gives the sweep of every code at nominal matching, fast mode and inp = 0.425 V
 (trim_sweep bench, the OTA, the bank and the bias extracted, the DAC, the divider and the
-decoder as schematics, ``signoff sim`` runs of the tree that the results below come from).
+decoder as schematics, in the sign-off run of commit 92bdd10).
 
 =========  =================  =================  ===================  ==============
 Corner     Average LSB (mV)   Largest step (mV)  Full-scale shift     Steps (LSB)
@@ -188,7 +188,7 @@ ff_hot     0.112              0.115              7.04                 1.00 to 1.
 =========  =================  =================  ===================  ==============
 
 The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
-untrimmed offset sigma is 1.40 mV, so the range covers about 4.5 sigma at every corner.
+untrimmed offset sigma is 1.48 mV, so the range covers about 4.3 sigma at every corner.
 
 Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
 
@@ -225,9 +225,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit 5e5d376. The OTA, the compensation bank and the bias reference
-are simulated from their extracted layout (Magic, capacitance only), and the divider and the
-mode decoder from their schematics. Each figure is the worst over the corners named under
+made on a clean clone of commit 92bdd10. The OTA, the compensation bank and the bias reference
+are simulated from their extracted layout (Magic, capacitance only), and the divider, the trim
+DAC and the decoder from their schematics. Every figure is taken at trim code 0 unless the
+condition names a trim. Each figure is the worst over the corners named under
 Integration, unless the condition names one corner.
 
 .. list-table::
@@ -252,28 +253,28 @@ Integration, unless the condition names one corner.
    * - Phase margin, fast mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 71.23 deg
+     - 71.05 deg
      - ff_hot
    * - Phase margin, fast mode, mismatch
      - 16 samples
      - 50 deg
-     - 70.56 deg
+     - 70.41 deg
      - ff_hot
    * - Phase margin, quiet mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 86.63 deg
+     - 86.54 deg
      - ff_cold
    * - Settling to 0.1%, rising
      - 0.25 V input step, out 0.6 to 1.1 V, fast mode
      - 400 ns
-     - 153.2 ns
+     - 153.8 ns
      - ss_cold
    * - Settling to 0.1%, falling
      - out 1.1 to 0.6 V, fast mode
      - 400 ns
-     - 118.1 ns
-     - ss_hot
+     - 124.9 ns
+     - ss_cold
    * - Bias start-up
      - to 99% after a 10 us supply ramp from 0 V, also 16 mismatch samples at ss_cold and
        ff_hot
@@ -283,17 +284,17 @@ Integration, unless the condition names one corner.
    * - Input offset, sigma
      - untrimmed, 30 mismatch samples
      - 3 mV
-     - 1.40 mV
+     - 1.48 mV
      - tt
    * - PSRR, vdd to out
      - 10 kHz, fast mode
      - 45 dB
-     - 68.48 dB
+     - 68.47 dB
      - ss_hot
    * - Supply current
      - fast mode, divider included
      - 500 uA
-     - 277.4 uA
+     - 280.9 uA
      - tt
    * - Input noise (goal, not guaranteed)
      - 100 kHz, quiet mode, divider included
@@ -303,7 +304,7 @@ Integration, unless the condition names one corner.
    * - Recovery, fast to quiet
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.465 us
+     - 0.466 us
      - ss_cold
    * - Recovery, quiet to fast
      - out = 1.1 V, to 0.1%
@@ -313,19 +314,81 @@ Integration, unless the condition names one corner.
    * - Model against transistors
      - 0.1% settling time, worse edge
      - 15 %
-     - 33.2 %, not met
+     - 17.1 %, not met
+     - ss_cold
+   * - Trim step
+     - largest step of a sweep of every code
+     - 0.2 mV
+     - 0.115 mV
+     - ff_hot
+   * - Trim range
+     - smaller shift from code 0 to -63 or +63
+     - 5 mV
+     - 6.30 mV
+     - ss_cold
+   * - Trim steps in LSB
+     - each step in the sweep's average LSB
+     - 0.5 to 2
+     - 0.991 to 1.026
      - ss_hot
+   * - Trim residual, 27 C
+     - 16 mismatch samples, each at its own code, inp = 0.425 V
+     - 0.2 mV
+     - 0.051 mV
+     - tt
+   * - Trim residual, -40 and 85 C
+     - the same codes held
+     - 0.5 mV
+     - 0.178 mV
+     - tt
+   * - Trim residual, quiet mode
+     - the same codes in quiet mode
+     - 0.3 mV
+     - 0.157 mV
+     - tt
+   * - Gain error, trimmed
+     - function sequence from a supply ramp, each sample at its own code
+     - 1 %
+     - 0.098 %
+     - tt
+   * - Open-loop gain, full-scale trim
+     - codes -63 and +63, as above
+     - 60 dB
+     - 65.23 dB
+     - ss_cold
+   * - Phase margins, full-scale trim
+     - codes -63 and +63, fast and quiet mode
+     - 50 deg
+     - 70.37 deg, 85.98 deg
+     - ff_hot, ss_cold
+   * - PSRR, full-scale trim
+     - codes -63 and +63
+     - 45 dB
+     - 54.44 dB
+     - ss_cold
+   * - Supply current change, full-scale trim
+     - codes -63 and +63 against code 0
+     - +-10 uA
+     - -0.43 uA
+     - ff_hot
+   * - Recovery after a mode change, full-scale trim
+     - codes -63 and +63, to quiet and to fast
+     - 2 us
+     - 0.539 us, 0.069 us
+     - ss_cold, ss_hot
 
 The noise goal is met at the other four corners (17.56 to 23.20 nV/rtHz) and missed at ss_hot.
-The model's agreement is met at tt (3.5%), ss_cold (1.3%), ff_cold (2.5%) and ff_hot (3.0%)
-and missed at ss_hot (33.2%), where the transistors' rising overshoot lies just inside the
-0.1% band and the model's just outside it.
+Bias start-up at both full-scale trim codes is 0 us at every corner, and the input noise at
+ss_hot reads 27.32 and 27.70 nV/rtHz at codes -63 and +63. The model's agreement is met at tt
+(2.7%), ss_hot (4.3%), ff_cold (2.2%) and ff_hot (2.7%) and missed at ss_cold (17.1%), where
+the transistors' falling step leaves the 0.1% band last at 124.9 ns and the model's at
+103.6 ns.
 
-The mode decoder is checked by its own testbench in Icarus, which finds no failure over every
-code, every change of code and a start with floating pins. Routed through the stock OpenROAD
-flow on sky130hd, it has 4.21 ns of setup slack at the slow corner and 1.44 ns of hold slack
-at the fast one, against a 10 ns virtual clock with a 5% derate, and no routing, antenna or
-unrouted-net violation.
+The decoder is checked by its own testbench in Icarus, which finds no failure over all 512
+codes of the nine pins, every change of one pin and a start with floating pins. Routed through
+the stock OpenROAD flow on sky130hd, it has 4.26 ns of setup slack at the slow corner and
+1.40 ns of hold slack at the fast one, against a 10 ns virtual clock with a 5% derate, and no
+routing, antenna or unrouted-net violation.
 
 Behavioural model
 -----------------
@@ -351,29 +414,29 @@ transistors':
      - ff_cold
      - ff_hot
    * - Settling, rise, model / transistors (ns)
-     - 107.4 / 103.8
-     - 154.4 / 153.2
-     - 108.6 / 81.5
-     - 84.0 / 81.9
-     - 83.3 / 80.9
+     - 107.5 / 104.6
+     - 154.5 / 153.8
+     - 108.9 / 106.4
+     - 83.9 / 82.1
+     - 83.3 / 81.2
    * - Settling, fall, model / transistors (ns)
-     - 109.4 / 108.8
-     - 103.6 / 105.0
-     - 119.9 / 118.1
-     - 86.7 / 86.2
-     - 88.1 / 87.5
+     - 109.5 / 109.9
+     - 103.6 / 124.9
+     - 119.8 / 114.9
+     - 86.8 / 86.4
+     - 88.2 / 87.7
    * - Phase margin, fast mode, model / transistors (deg)
-     - 74.0 / 74.4
-     - 75.2 / 76.3
-     - 76.2 / 76.7
-     - 71.2 / 71.7
-     - 71.3 / 71.2
+     - 74.0 / 74.3
+     - 75.1 / 76.2
+     - 76.2 / 76.6
+     - 71.2 / 71.5
+     - 71.3 / 71.1
    * - Phase margin, quiet mode, model / transistors (deg)
-     - 87.9 / 87.8
-     - 86.7 / 86.7
+     - 87.9 / 87.7
+     - 86.7 / 86.6
      - 88.7 / 88.6
-     - 86.8 / 86.6
-     - 88.4 / 88.0
+     - 86.8 / 86.5
+     - 88.4 / 87.9
    * - Gain error, model / transistors (%)
      - -0.071 / -0.062
      - -0.079 / -0.067
@@ -397,7 +460,8 @@ The offset here is the systematic one at nominal matching, taken as out = gain (
 offset). At tt the noise splits into 15.1 nV/rtHz from the mirror, 12.9 from the divider and
 9.8 from the pair. ``make records`` runs the model for what CI does not: settling against
 the sample capacitor from 5 to 15 pF, and the gain error across the input range, at tt,
-ss_cold and ff_hot. Its last results are in ``doc/model_records.txt``.
+ss_cold and ff_hot. Its last results, from the tree before the trim DAC came in, are in
+``doc/model_records.txt``.
 
 Typical curves
 --------------

@@ -188,7 +188,7 @@ The model, the mode decoder's testbench and flow, and the datasheet added the ca
      - row logic_bench; fault reserved_code_fast
    * - M4
      - Cc1 drawn from one 1 pF unit in both the schematic and the layout passes LVS.
-     - The fast-mode phase margin falls to 39.0 degrees at tt (loopgain bench), and the
+     - The fast-mode phase margin falls to 38.8 degrees at tt (loopgain bench), and the
        model bench reads Cc = 1.05 pF and a crossover of 15.9 MHz instead of 3.11 pF and
        7.70 MHz.
      - row phase_margin_fast; fault cc1_one_unit

@@ -49,69 +49,105 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit 5e5d376. The OTA, the compensation bank and the bias reference are
-simulated from their extracted layout (Magic, capacitance only). The divider and the mode
-decoder are not drawn and are simulated from their schematics, and the wires between blocks
-carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on the
-schematic". The offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise row is
-a stretch goal, printed and not binding. model_agreement compares the behavioural model,
-fitted to block runs of the extracted core at each corner, with the transistors' settling
-time. The logic and flow rows judge the mode decoder's RTL and its routed layout, which have
-no process corner. Every open item stands in `signoff/pending`.
+clean clone of commit 92bdd10. The OTA, the compensation bank and the bias reference are
+simulated from their extracted layout (Magic, capacitance only). The divider, the trim DAC and
+the decoder are not drawn and are simulated from their schematics, and the wires between
+blocks carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on
+the schematic". Every row of the specification runs at trim code 0, the untrimmed part. The
+offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise row is a stretch goal,
+printed and not binding. model_agreement compares the behavioural model, fitted to block runs
+of the extracted core at each corner, with the transistors' settling time. The logic and flow
+rows judge the decoder's RTL and its routed layout, which have no process corner. Every open
+item stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | <= 1 % | 0.0473 |  |  |  |  | met, core extracted |
-| function | <= 1 % | 0.0473 | 0.0817 | 0.0489 | 0.0441 | 0.1051 | met, core extracted |
+| function | <= 1 % | 0.0473 | 0.0817 | 0.0489 | 0.0441 | 0.1050 | met, core extracted |
 | open_loop_gain | >= 60 dB | 67.28 | 65.68 | 67.12 | 67.30 | 68.80 | met, core extracted |
-| phase_margin_fast | >= 50 deg | 74.44 | 76.34 | 76.72 | 71.66 | 71.23 | met, core extracted |
-| phase_margin_quiet | >= 50 deg | 87.76 | 86.71 | 88.63 | 86.63 | 88.02 | met, core extracted |
-| settling_rise | <= 400 ns | 103.8 | 153.2 | 81.5 | 81.9 | 80.9 | met, core extracted |
-| settling_fall | <= 400 ns | 108.8 | 105.0 | 118.1 | 86.2 | 87.5 | met, core extracted |
+| phase_margin_fast | >= 50 deg | 74.28 | 76.18 | 76.56 | 71.49 | 71.05 | met, core extracted |
+| phase_margin_quiet | >= 50 deg | 87.67 | 86.64 | 88.55 | 86.54 | 87.93 | met, core extracted |
+| settling_rise | <= 400 ns | 104.6 | 153.8 | 106.4 | 82.1 | 81.2 | met, core extracted |
+| settling_fall | <= 400 ns | 109.9 | 124.9 | 114.9 | 86.4 | 87.7 | met, core extracted |
 | startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, core extracted |
-| offset_sigma | <= 3 mV | 1.40 |  |  |  |  | met, core extracted |
-| psrr | >= 45 dB | 70.05 | 68.53 | 68.48 | 71.92 | 71.82 | met, core extracted |
-| supply_current | <= 500 uA | 277.4 |  |  |  |  | met, core extracted |
+| offset_sigma | <= 3 mV | 1.48 |  |  |  |  | met, core extracted |
+| psrr | >= 45 dB | 70.05 | 68.53 | 68.47 | 71.92 | 71.81 | met, core extracted |
+| supply_current | <= 500 uA | 280.9 |  |  |  |  | met, core extracted |
 | noise | <= 25 nV/rtHz | 22.20 | 19.91 | 26.38 | 17.56 | 23.20 | missed at ss_hot (stretch) |
-| model_agreement | <= 15 % | 3.52 | 1.35 | 33.15 | 2.47 | 3.05 | missed at ss_hot (pending) |
+| model_agreement | <= 15 % | 2.70 | 17.10 | 4.30 | 2.24 | 2.67 | missed at ss_cold (pending, out of reach) |
 | logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
-| flow_setup_slack | >= 0 ns | 4.213 |  |  |  |  | met, routed layout |
-| flow_hold_slack | >= 0 ns | 1.436 |  |  |  |  | met, routed layout |
+| flow_setup_slack | >= 0 ns | 4.259 |  |  |  |  | met, routed layout |
+| flow_hold_slack | >= 0 ns | 1.399 |  |  |  |  | met, routed layout |
 | flow_violations | <= 0 | 0 |  |  |  |  | met, routed layout |
 
 The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
 which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
-1.732 V at tt, 1.647 V at ss_cold, 1.627 V at ss_hot, 1.839 V at ff_cold and 1.820 V at
-ff_hot.
+1.732 V at tt, 1.646 V at ss_cold, 1.626 V at ss_hot, 1.839 V at ff_cold and 1.819 V at
+ff_hot. The trim DAC draws about 3.5 uA at every code, so the supply current rose from
+277.4 uA. The offset sigma moved from 1.40 to 1.48 mV because the DAC's devices shift the
+fixed-seed draws of every other device, within the 13% spread of a 30-sample estimate.
 
-model_agreement is missed at ss_hot after four recorded attempts. There the transistors' rising
-step overshoots by 0.90 mV against a band of 1.10 mV and the model's by 1.35 mV, so one time is
-the first entry into the band and the other the last exit from it (design notes, "Model
-agreement").
+model_agreement is missed at ss_cold after five recorded attempts, whose records the locked
+limits name as out of reach. The transistors' 0.1% time jumps where a step's overshoot or
+undershoot touches the band's edge. That jump stood at ss_hot before the trim DAC came in, and
+stands at ss_cold now, where the transistors' falling step leaves the band last at 124.9 ns and
+the model's at 103.6 ns (design notes, "Model agreement at the slow corners").
 
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
-and phase_margin_fast_mismatch at ff_hot (70.56 to 71.80 deg). Two hold the recovery after a
+and phase_margin_fast_mismatch at ff_hot (70.41 to 71.58 deg). Two hold the recovery after a
 change of mode at out = 1.1 V, where the empty Cc2 kicks the first stage hardest:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_quiet | <= 2 us | 0.291 | 0.465 | 0.418 | 0.204 | 0.248 | met, core extracted |
-| mode_change_to_fast | <= 2 us | 0.049 | 0.065 | 0.069 | 0.033 | 0.034 | met, core extracted | `signoff/botbuf_crossings.toml`
+| mode_change_to_quiet | <= 2 us | 0.289 | 0.466 | 0.417 | 0.206 | 0.248 | met, core extracted |
+| mode_change_to_fast | <= 2 us | 0.049 | 0.065 | 0.069 | 0.033 | 0.033 | met, core extracted |
+
+The trim rows sweep every code at each corner at nominal matching, and search 16 fixed-seed
+mismatch samples at tt, every sample passing. The search found codes from -24 to +31 for
+untrimmed offsets from -3.30 to +2.50 mV.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| trim_lsb | <= 0.2 mV | 0.108 | 0.102 | 0.104 | 0.111 | 0.115 | met |
+| trim_range | >= 5 mV | 6.61 | 6.30 | 6.40 | 6.82 | 7.04 | met |
+| trim_step_min | >= 0.5 LSB | 0.994 | 0.992 | 0.991 | 0.995 | 0.995 | met |
+| trim_step_max | <= 2 LSB | 1.026 | 1.024 | 1.026 | 1.025 | 1.025 | met |
+| trim_residual | <= 0.2 mV | 0.051 (worst of 16) |  |  |  |  | met |
+| trim_residual_temp | <= 0.5 mV | 0.178 (worst of 16) |  |  |  |  | met |
+| trim_quiet | <= 0.3 mV | 0.157 (worst of 16) |  |  |  |  | met |
+| trimmed_function | <= 1 % | 0.098 (worst of 16) |  |  |  |  | met |
+
+At both full-scale codes, -63 and +63, the binding rows hold at every corner. Each figure is the
+worse of the two codes.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| open_loop_gain_trim_full_scale | >= 60 dB | 67.02 | 65.23 | 66.86 | 67.02 | 68.64 | met |
+| phase_margin_fast_trim_full_scale | >= 50 deg | 73.73 | 75.69 | 76.01 | 70.96 | 70.37 | met |
+| phase_margin_quiet_trim_full_scale | >= 50 deg | 87.27 | 85.98 | 88.18 | 86.08 | 87.67 | met |
+| psrr_trim_full_scale | >= 45 dB | 56.18 | 54.44 | 56.15 | 56.01 | 57.25 | met |
+| supply_trim_full_scale | -10 to 10 uA | -0.35 | -0.31 | -0.33 | -0.41 | -0.43 | met |
+| startup_trim_full_scale | <= 10 us | 0 | 0 | 0 | 0 | 0 | met |
+| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.305 | 0.539 | 0.422 | 0.252 | 0.247 | met |
+| mode_change_to_fast_trim_full_scale | <= 2 us | 0.049 | 0.066 | 0.069 | 0.033 | 0.034 | met |
+| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 27.70 |  |  | missed (stretch) |
+
+The supply row gives the change from code 0 that is largest in size. `signoff/botbuf_crossings.toml`
 holds the binding rows at three crossing corners, with the core extracted:
 
 | Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
 |---|---|---|---|---|
 | open_loop_gain | >= 60 dB | 63.79 | 68.25 | 67.46 |
-| phase_margin_fast | >= 50 deg | 74.60 | 70.74 | 70.14 |
-| phase_margin_quiet | >= 50 deg | 89.65 | 87.40 | 85.21 |
-| settling_rise | <= 400 ns | 95.9 | 84.9 | 90.0 |
-| settling_fall | <= 400 ns | 106.5 | 91.1 | 92.4 |
+| phase_margin_fast | >= 50 deg | 74.43 | 70.57 | 69.96 |
+| phase_margin_quiet | >= 50 deg | 89.56 | 87.31 | 85.12 |
+| settling_rise | <= 400 ns | 98.0 | 85.1 | 90.1 |
+| settling_fall | <= 400 ns | 108.3 | 91.3 | 92.5 |
 | startup | <= 10 us | 0 | 0 | 0 |
 
 The verdicts of that run are SIGNOFF OPEN for `signoff/botbuf.toml`, where every failed item is
 on the list of open items, and SIGNOFF PASS for the crossing configuration and the three block
-configurations. The whole of `.ci/run` took 3 minutes on 8 cores. The other crossing corners
+configurations. The whole of `.ci/run` took 8 minutes on 8 cores. The other crossing corners
 are run on the schematic outside CI, and their results are in `doc/crossings.txt`.
 
 ## Layout
@@ -141,12 +177,14 @@ Magic's full rules, LVS with Magic and netgen, and one row on the block:
 | botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.11 | 3.49 | 2.75 |
 | botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.28 | 10.42 | 8.21 |
 
-Four planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
+Five planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
 schematic and the layout must fail the startup row. A Cc1 unit drawn onto the Cc2 rail must
 fail LVS of the bank. Cc1 drawn from one unit instead of three, in the schematic and the layout
-alike, passes LVS and must fail phase_margin_fast (39.0 degrees at tt), and the model bench
-reads its Cc as 1.05 pF and its crossover as 15.9 MHz. A decoder that reads the reserved
-code 10 as fast must fail logic_bench. `make picture` renders `doc/layout.png` from the GDS.
+alike, passes LVS and must fail phase_margin_fast (38.8 degrees at tt). The model bench, run
+by hand on a patched copy before the trim came in, read its Cc as 1.05 pF and its crossover as
+15.9 MHz. A decoder that reads the reserved
+code 10 as fast must fail logic_bench. A trim DAC whose sign steering is swapped must fail
+trim_residual, and every searched sample then ends at full scale with 6.3 to 10.0 mV. `make picture` renders `doc/layout.png` from the GDS.
 
 ## Sign-off
 
