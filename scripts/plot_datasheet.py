@@ -101,8 +101,10 @@ def run_all(runs):
         raise PlotError(f"{len(failures)} runs failed: {', '.join(failures)}")
 
 
-def save(figure, name):
-    """Write a PNG into doc/plots and report its size."""
+def save(figure, name, title, bench):
+    """Title the figure after its bench, lay it out, write it as a PNG into doc/plots and report its size."""
+    figure.suptitle(f"{title} ({bench} bench, {SOURCE})", fontsize=9)
+    figure.tight_layout()
     path = PLOT_FOLDER / name
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -134,9 +136,7 @@ def step_response(runs):
         axes[1][column].set_xlabel("time from the input edge (ns)")
     axes[0][0].set_ylabel("out (V)")
     axes[1][0].set_ylabel("error (% of final)")
-    figure.suptitle(f"0.25 V input step, fast mode, 10 pF (settle bench, {SOURCE})", fontsize=9)
-    figure.tight_layout()
-    save(figure, "step_response.png")
+    save(figure, "step_response.png", "0.25 V input step, fast mode, 10 pF", "settle")
 
 
 def loop_gain(fast, quiet):
@@ -162,9 +162,7 @@ def loop_gain(fast, quiet):
     phase.set_ylabel("phase of T (deg)")
     phase.set_ylim(-270, 10)
     phase.set_xlabel("frequency (Hz)")
-    figure.suptitle(f"Loop gain T, Tian probe, 10 pF, tt (loopgain bench, {SOURCE})", fontsize=9)
-    figure.tight_layout()
-    save(figure, "loop_gain.png")
+    save(figure, "loop_gain.png", "Loop gain T, Tian probe, 10 pF, tt", "loopgain")
 
 
 def startup(runs):
@@ -184,9 +182,7 @@ def startup(runs):
     bias.legend(fontsize=7)
     supply.set_ylabel("vdd (V)")
     supply.set_xlabel("time (us), supply ramp from 0 V ends at 10 us")
-    figure.suptitle(f"Bias start-up from a 10 us supply ramp (startup bench, {SOURCE})", fontsize=9)
-    figure.tight_layout()
-    save(figure, "startup.png")
+    save(figure, "startup.png", "Bias start-up from a 10 us supply ramp", "startup")
 
 
 def mode_change(run):
@@ -213,9 +209,7 @@ def mode_change(run):
     pin.plot(time, table["mode"], color="C1")
     pin.set_ylabel("mode0 (V)")
     pin.set_xlabel("time (us)")
-    figure.suptitle(f"Mode change at inp = 0.55 V, out = 1.1 V, tt (mode_change bench, {SOURCE})", fontsize=9)
-    figure.tight_layout()
-    save(figure, "mode_change.png")
+    save(figure, "mode_change.png", "Mode change at inp = 0.55 V, out = 1.1 V, tt", "mode_change")
 
 
 def trim_sweep(runs):
@@ -238,9 +232,7 @@ def trim_sweep(runs):
     step.set_ylabel("step (LSB)")
     step.set_ylim(0, 2)
     step.set_xlabel("signed trim code (negative: trim6 = 1)")
-    figure.suptitle(f"Offset against trim code, fast mode (trim_sweep bench, {SOURCE})", fontsize=9)
-    figure.tight_layout()
-    save(figure, "trim_sweep.png")
+    save(figure, "trim_sweep.png", "Offset against trim code, fast mode", "trim_sweep")
 
 
 def main():
