@@ -12,10 +12,10 @@ rmode0 m0src mode0 1k
 .include trim_pins.inc
 
 * Build the amplifier as in botbuf_amp
-xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n sink source
+xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n pd pd_n sink source
 + dac5 dac4 dac3 dac2 dac1 dac0 dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n vdd 0 botbuf_ctrl
-xbias vdd 0 vbp botbuf_bias
-xdut vdd 0 vbp inp inn o1 out quiet quiet_n botbuf_ota
+xbias vdd 0 vbp pd pd_n botbuf_bias
+xdut vdd 0 vbp inp inn o1 out quiet quiet_n pd botbuf_ota
 xcc vdd 0 o1 out quiet quiet_n botbuf_ccomp
 xtrim vdd 0 vbp tap sink source dac5 dac4 dac3 dac2 dac1 dac0
 + dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n botbuf_trim

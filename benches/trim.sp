@@ -7,16 +7,15 @@ Botbuf offset trim search
 * Supply, input and mode pins
 * Each source holds its DC value for the search and plays the function sequence in the
 * transient at the code found: a 10 us supply ramp, inputs across the range, then fast,
-* quiet, reserved and fast again.
+* quiet, reserved 11, power-down and fast again.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vin insrc 0 dc 0.425 pwl(0 0.3 20u 0.3 20.001u 0.425 22u 0.425 22.001u 0.55 26u 0.55
-+ 26.001u 0.425 28u 0.425 28.001u 0.3 32u 0.3 32.001u 0.55 36u 0.55 36.001u 0.425 40u 0.425
-+ 40.001u 0.3 42u 0.3 42.001u 0.55)
++ 26.001u 0.425 28u 0.425 28.001u 0.3 32u 0.3 32.001u 0.55 36u 0.55 36.001u 0.425 43u 0.425
++ 43.001u 0.3 45u 0.3 45.001u 0.55)
 rin insrc inp 1k
 vmode1 m1src 0 dc 0 pwl(0 0 30u 0 30.001u {vdd} 38u {vdd} 38.001u 0)
 rmode1 m1src mode1 1k
-vmode0 m0src 0 dc 0 pwl(0 0 24u 0 24.001u {vdd} 30u {vdd} 30.001u 0 34u 0 34.001u {vdd}
-+ 38u {vdd} 38.001u 0)
+vmode0 m0src 0 dc 0 pwl(0 0 24u 0 24.001u {vdd} 34u {vdd} 34.001u 0)
 rmode0 m0src mode0 1k
 
 * Buffer and sample capacitor
@@ -178,7 +177,7 @@ end
 option temp = 27
 
 * Run the function sequence at the code kept
-tran 10n 44u 0 20n uic
+tran 10n 47u 0 20n uic
 linearize v(inp) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
 let input = v(inp)
 let output = v(out)

@@ -6,8 +6,10 @@ import sys
 from botbuf import runlog, wave
 
 GAIN = 2.0
-SAMPLE_TIMES = [(20 + 2 * step) * 1e-6 for step in range(13)]
+SAMPLE_TIMES = [(20 + 2 * step) * 1e-6 for step in range(8)] + [43e-6, 45e-6, 47e-6]
 BIAS_CHECK_TIME = 20e-6
+DOWN_CHECK_TIME = 38e-6
+DOWN_LIMIT = 0.05
 FULL_SCALE = 63
 SEARCH_FIGURES = ["vos0_mv", "code", "vos_mv", "vos_quiet_mv", "vos_cold_mv", "vos0_cold_mv", "vos_hot_mv", "vos0_hot_mv"]
 
@@ -28,6 +30,11 @@ def search_figures(log_path, table_path):
     nr = wave.at(time, table["nr"], BIAS_CHECK_TIME)
     if not wave.at(time, table["nr_lo"], BIAS_CHECK_TIME) <= nr <= wave.at(time, table["nr_hi"], BIAS_CHECK_TIME):
         raise wave.WaveError(f"the bias is out of its window at {BIAS_CHECK_TIME * 1e6:g} us in the function run, v(nr) = {nr:.4g} V")
+
+    # Check that out has fallen in power-down, just before the wake-up
+    down = wave.at(time, table["output"], DOWN_CHECK_TIME)
+    if down > DOWN_LIMIT:
+        raise wave.WaveError(f"out is {down * 1e3:.4g} mV at {DOWN_CHECK_TIME * 1e6:g} us in power-down, above {DOWN_LIMIT * 1e3:g} mV")
 
     # Take the worst error of the function run's samples
     errors = []

@@ -11,10 +11,10 @@ RING = 0.47
 TRUNKS = {"sn": 1.2, "ng": 1.9, "vbp": 2.6, "nr": 3.3}
 
 # Set the outline and the n-well
-WIDTH = 46.07
+WIDTH = 47.45
 HEIGHT = 33.51
-WELL = (4.0, 23.0, 37.2, 32.32)
-WELL_RING = (4.25, 23.25, 36.95, 32.07)
+WELL = (4.0, 23.0, 38.45, 32.32)
+WELL_RING = (4.25, 23.25, 38.2, 32.07)
 
 
 class Router:
@@ -29,7 +29,7 @@ class Router:
 
     def add_row(self, row, diffusions, gates, buses, gate_buses):
         for x, net in zip(row.sd_x, diffusions):
-            if net != "s1":
+            if net != "s1" and buses[net] is not None:
                 self.add(net, buses[net], x)
         for x, net in zip(row.gate_x, gates):
             self.add(net, gate_buses[net], x)
@@ -91,9 +91,17 @@ def draw(layout):
         x = row.right
     pair_right = row.right
 
+    # Draw the ng pull beside the pair
+    # Its gate line runs up beside the well as the pd trunk.
+    pd_y = 27.4
+    ng_pull = mos_row(cell, pair_right + 0.74, row_y, "nfet", 1, 0.5, ["pd"], ["vss", "ng"], low_buses, {"pd": pd_y})
+    for x, net in zip(ng_pull.sd_x, ["vss", "ng"]):
+        router.add(net, low_buses[net], x)
+    pd_x = ng_pull.gate_x[0]
+
     # Draw the source resistor as one straight body
     # Each extra segment of a folded one adds a head of about 300 ohm, and two segments cut the current by 6%.
-    resistor_x = pair_right + 1.0
+    resistor_x = ng_pull.right + 0.56
     bottom_head, top_head = poly_resistor(cell, resistor_x, row_y + 2.16, 1.0, RESISTOR_LENGTH)
     hx, hy = bottom_head
     box(cell, "met1", hx - 0.13, low_buses["nr"] - 0.16, hx + 0.13, hy)
@@ -108,35 +116,63 @@ def draw(layout):
     injector = mos_row(cell, sense.right + 1.0, row_y, "nfet", 2, 1, ["sn"], ["vbp", "ng"], low_buses, low_gates, lvt=True)
     router.add_row(injector, ["vbp", "ng"], ["sn"], low_buses, low_gates)
 
+    # Hold the injector's gate from above it, strapped to its gate line and the ring
+    # pd crosses the resistor on the nr gate track, which ends at the pair.
+    hold_y = low_gates["nr"]
+    hold = mos_row(cell, injector.gate_x[0] + 0.2, 7.3, "nfet", 0.42, 0.5, ["pd"], ["sn", "vss"],
+                   {"sn": None, "vss": None}, {"pd": hold_y})
+    box(cell, "met1", injector.gate_x[0], hold.bottom, hold.sd_x[0], hold.top)
+    box(cell, "met1", hold.sd_x[1], hold.bottom, WIDTH - RING, hold.top)
+    bus(cell, hold_y, pd_x - 0.16, hold.gate_x[0] + 0.16)
+    via_stack(cell, pd_x, hold_y, "met1", "met2")
+
     # Draw the n-well with its own tap ring
     box(cell, "nwell", *WELL)
     tap_ring(cell, *WELL_RING, "n")
     inner = WELL_RING[0] + RING + 0.58
 
+    # Draw the vbp pull on the mirror's buses, with pd_n out to the well's edge
+    mirror_buses = {"vdd": 24.3, "vbp": 24.9, "ng": 25.5}
+    pd_n_y = 29.6
+    vbp_pull = mos_row(cell, inner, 26.0, "pfet", 2, 0.5, ["pd_n"], ["vdd", "vbp"], mirror_buses, {"pd_n": pd_n_y})
+    for x, net in zip(vbp_pull.sd_x, ["vdd", "vbp"]):
+        router.add(net, mirror_buses[net], x)
+    bus(cell, pd_n_y, WELL[0], vbp_pull.gate_x[0] + 0.16)
+
     # Draw the PMOS mirror as D A B B A D, two 4/1 fingers a device
     # The ends are M3's drains, so the dummies sit on vbp with every gate and share the poly bar.
-    mirror_buses = {"vdd": 24.3, "vbp": 24.9, "ng": 25.5}
     mirror_gates = {"vbp": 31.2}
     gates = ["vbp"] * 6
     diffusions = ["vbp", "vbp", "vdd", "ng", "vdd", "vbp", "vbp"]
-    mirror = mos_row(cell, inner, 26.0, "pfet", 4, 1, gates, diffusions, mirror_buses, mirror_gates, lvt=True)
+    mirror = mos_row(cell, vbp_pull.right + 0.27, 26.0, "pfet", 4, 1, gates, diffusions, mirror_buses, mirror_gates, lvt=True)
     router.add_row(mirror, diffusions, gates, mirror_buses, mirror_gates)
 
-    # Stack the two long pull-up devices
-    pull_x = mirror.right + 1.0
-    first_buses, first_gates = {"vdd": 24.3, "s1": 24.9}, {"vss": 27.4}
-    first = mos_row(cell, pull_x, 26.0, "pfet", 0.42, 20, ["vss"], ["vdd", "s1"], first_buses, first_gates, lvt=True)
-    router.add_row(first, ["vdd", "s1"], ["vss"], first_buses, first_gates)
-    second_buses, second_gates = {"s1": 28.0, "sn": 28.6}, {"vss": 30.6}
-    second = mos_row(cell, pull_x, 29.2, "pfet", 0.42, 20, ["vss"], ["sn", "s1"], second_buses, second_gates, lvt=True)
-    router.add_row(second, ["sn", "s1"], ["vss"], second_buses, second_gates)
+    # Join the implant across the 0.27 um gap, which would leave it under its 0.38 um spacing
+    box(cell, "psdm", vbp_pull.right, vbp_pull.bottom - 0.125, mirror.left, vbp_pull.top + 0.125)
 
-    # Join s1 beside the strips
-    jog_x = first.right + 0.7
+    # Stack the two long pull-up devices, s1 on the left and s0 and sn on the right
+    jog_x = mirror.right + 0.45
+    pull_x = jog_x + 0.32
+    first_buses, first_gates = {"s1": 24.9, "s0": None}, {"vss": 27.4}
+    first = mos_row(cell, pull_x, 26.0, "pfet", 0.42, 20, ["vss"], ["s1", "s0"], first_buses, first_gates, lvt=True)
+    router.add_row(first, ["s1", "s0"], ["vss"], first_buses, first_gates)
+    second_buses, second_gates = {"s1": 28.0, "sn": 28.6}, {"vss": 30.6}
+    second = mos_row(cell, pull_x, 29.2, "pfet", 0.42, 20, ["vss"], ["s1", "sn"], second_buses, second_gates, lvt=True)
+    router.add_row(second, ["s1", "sn"], ["vss"], second_buses, second_gates)
+
+    # Join s1 between the mirror and the strips
     for y in (first_buses["s1"], second_buses["s1"]):
-        bus(cell, y, first.sd_x[1] - 0.16, jog_x + 0.16)
+        bus(cell, y, jog_x - 0.16, first.sd_x[0] + 0.16)
         via_stack(cell, jog_x, y, "met1", "met2")
     wire(cell, "met1", [(jog_x, first_buses["s1"]), (jog_x, second_buses["s1"])])
+
+    # Cut the pull-up at its vdd end, strapped to the first strip and the ring
+    cut = mos_row(cell, first.right + 0.27, 26.0, "pfet", 0.42, 0.5, ["pd"], ["s0", "vdd"],
+                  {"s0": None, "vdd": None}, {"pd": pd_y})
+    box(cell, "met1", first.sd_x[1], cut.bottom, cut.sd_x[0], cut.top)
+    box(cell, "met1", cut.sd_x[1], cut.bottom, WELL_RING[2] - RING, cut.top)
+    box(cell, "psdm", first.right, cut.bottom - 0.125, cut.left, cut.top + 0.125)
+    bus(cell, pd_y, cut.gate_x[0] - 0.16, pd_x + 0.16)
 
     spans = router.draw()
 
@@ -164,4 +200,7 @@ def draw(layout):
         low, high = spans[net]
         label(cell, "met1", net, x, (low + high) / 2)
     label(cell, "met1", "s1", jog_x, (first_buses["s1"] + second_buses["s1"]) / 2)
+    label(cell, "met1", "s0", (first.right + cut.left) / 2, (cut.bottom + cut.top) / 2)
+    label(cell, "met1", "pd", pd_x, 14.0)
+    label(cell, "met2", "pd_n", WELL[0] + 0.2, pd_n_y)
     return cell

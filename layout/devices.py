@@ -126,9 +126,10 @@ def mos_row(cell, x, y, kind, w, l, gates, diffusions, buses, gate_buses, lvt=Fa
     """Draw one diffusion strip of len(gates) fingers, each w wide and l long, with its left end at x and bottom at y.
 
     gates names each finger's gate net and diffusions each of the len(gates) + 1 source and drain columns. Each
-    column's met1 strip runs down to the met2 bus of its net at the y that buses gives; the gates run up to the met2
-    buses at the y that gate_buses gives. A row whose gates share one net joins them on a poly bar. kind is "nfet" or
-    "pfet". Returns a MosRow; the caller draws the well, for a pfet at least 0.18 um beyond the diffusion.
+    column's met1 strip runs down to the met2 bus of its net at the y that buses gives, or stays on the diffusion
+    for the caller to strap where that y is None; the gates run up to the met2 buses at the y that gate_buses gives.
+    A row whose gates share one net joins them on a poly bar. kind is "nfet" or "pfet". Returns a MosRow; the caller
+    draws the well, for a pfet at least 0.18 um beyond the diffusion.
     """
     if len(diffusions) != len(gates) + 1:
         raise ValueError("a row needs one more diffusion column than gates")
@@ -152,6 +153,9 @@ def mos_row(cell, x, y, kind, w, l, gates, diffusions, buses, gate_buses, lvt=Fa
         box(cell, "li", centre - 0.085, y - 0.02, centre + 0.085, top + 0.02)
         cuts(cell, "mcon", centre - CONTACT / 2, y + 0.06, centre + CONTACT / 2, top - 0.06, CONTACT, 0.36)
         bus = buses[net]
+        if bus is None:
+            box(cell, "met1", centre - 0.13, y, centre + 0.13, top)
+            continue
         if bus > y - 0.45:
             raise ValueError(f"bus {net} at {bus} is not 0.45 um below the row at {y}")
         box(cell, "met1", centre - 0.13, min(bus - 0.16, y), centre + 0.13, top)

@@ -16,6 +16,7 @@ SIZES = {
     "xm8": (10, 0.35, 4),
     "xm9": (5, 0.15, 2),
     "xm10": (10, 0.15, 2),
+    "xm11": (1, 0.5, 1),
 }
 
 # Rows of the mirror, one per NMOS tier
@@ -171,12 +172,14 @@ def draw(layout):
     x_mirror = 1.0
     mirror_width = row_width("xm3", len(mirror_plans[0][0]))
     x_right = snap(x_mirror + mirror_width + NMOS_GAP)
-    x_footer = snap(x_right + 1.0)
+    x_pull = snap(x_right + 1.0)
+    x_footer = snap(x_pull + row_width("xm11") + ROW_GAP)
     x_shunt = snap(x_footer + row_width("xm10") + ROW_GAP)
     w3, l3, _ = SIZES["xm3"]
     w6, l6, n6 = SIZES["xm6a"]
     w9, l9, n9 = SIZES["xm9"]
     w10, l10, n10 = SIZES["xm10"]
+    w11, l11, _ = SIZES["xm11"]
 
     # Draw each tier over its own bus stack, with a substrate bar above it
     # A single 30 um tall mirror would be out of the 15 um latch-up reach of its taps, so it is split in two rows.
@@ -202,6 +205,11 @@ def draw(layout):
             shunt = mos_row(cell, x_shunt, y_n, "nfet", w9, l9, ["quiet_n"] * n9, shunt_columns, lower_bus, gate_bus, lvt=True)
             rows.append((footer, footer_columns, ["quiet_n"] * n10, gate_bus))
             rows.append((shunt, shunt_columns, ["quiet_n"] * n9, gate_bus))
+
+            # Pull o1 down in power-down from the tier's o1 track
+            pd_bus = {"pd": snap(y_n + w11 + 0.405 + 0.46)}
+            pull = mos_row(cell, x_pull, y_n, "nfet", w11, l11, ["pd"], ["o1", "vss"], lower_bus, pd_bus)
+            rows.append((pull, ["o1", "vss"], ["pd"], pd_bus))
 
         # Collect their bus segments
         top = 0
@@ -326,4 +334,5 @@ def draw(layout):
     label(cell, "met3", "out", trunks[3][1], (upper_bus["out"] + second["lower"]["out"]) / 2)
     label(cell, "met2", "quiet", switch.gate_x[0], switch_gate_bus["quiet"])
     label(cell, "met2", "quiet_n", shunt.gate_x[0], shunt_gate_bus["quiet_n"])
+    label(cell, "met2", "pd", pull.gate_x[0], pd_bus["pd"])
     return cell

@@ -12,6 +12,8 @@ module botbuf_ctrl (
     input  logic       trim0,
     output logic       quiet,
     output logic       quiet_n,
+    output logic       pd,
+    output logic       pd_n,
     output logic       sink,
     output logic       source,
     output logic       dac5,
@@ -28,9 +30,13 @@ module botbuf_ctrl (
     output logic       dac0_n
 );
 
-    // Decode the reserved codes (1x) as quiet, so a stray mode1 never selects the fast loop
-    assign quiet   = mode1 | mode0;
-    assign quiet_n = ~quiet;
+    // Decode the mode: 00 fast, 01 quiet, 10 power-down, 11 reserved and read as quiet
+    // Power-down sits on 10, so a change between two legal codes with skewed pins passes
+    // through 00 or 11 and never powers the buffer down.
+    assign quiet   = mode0;
+    assign quiet_n = ~mode0;
+    assign pd      = mode1 & ~mode0;
+    assign pd_n    = ~pd;
 
     // Trim sign
     assign sink   = ~trim6;

@@ -15,7 +15,7 @@ RTL = "rtl/botbuf_ctrl.sv"
 OUTPUT = "spice/botbuf_ctrl.spice"
 TOP = "botbuf_ctrl"
 INPUTS = ["mode1", "mode0", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-OUTPUTS = ["quiet", "quiet_n", "sink", "source"] + [f"dac{bit}" for bit in range(5, -1, -1)] + [f"dac{bit}_n" for bit in range(5, -1, -1)]
+OUTPUTS = ["quiet", "quiet_n", "pd", "pd_n", "sink", "source"] + [f"dac{bit}" for bit in range(5, -1, -1)] + [f"dac{bit}_n" for bit in range(5, -1, -1)]
 PORTS = INPUTS + OUTPUTS + ["vdd", "vss"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 

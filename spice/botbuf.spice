@@ -2,10 +2,10 @@
 
 * Amplifier with bias, compensation, trim DAC and decoder
 .subckt botbuf_amp vdd vss inp inn tap out mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n sink source
+xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n pd pd_n sink source
 + dac5 dac4 dac3 dac2 dac1 dac0 dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n vdd vss botbuf_ctrl
-xbias vdd vss vbp botbuf_bias
-xota vdd vss vbp inp inn o1 out quiet quiet_n botbuf_ota
+xbias vdd vss vbp pd pd_n botbuf_bias
+xota vdd vss vbp inp inn o1 out quiet quiet_n pd botbuf_ota
 xcc vdd vss o1 out quiet quiet_n botbuf_ccomp
 xtrim vdd vss vbp tap sink source dac5 dac4 dac3 dac2 dac1 dac0
 + dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n botbuf_trim
@@ -17,6 +17,8 @@ cw_tap tap vss 10f
 cw_out out vss 40f
 cw_quiet quiet vss 10f
 cw_quiet_n quiet_n vss 10f
+cw_pd pd vss 10f
+cw_pd_n pd_n vss 5f
 cw_sink sink vss 5f
 cw_source source vss 5f
 cw_dac5 dac5 vss 5f

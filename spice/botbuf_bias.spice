@@ -1,6 +1,6 @@
 * Botbuf bias reference
 
-.subckt botbuf_bias vdd vss vbp
+.subckt botbuf_bias vdd vss vbp pd pd_n
 
 * PMOS mirror
 * Each side is two 4/1 fingers, drawn A B B A between dummies and written here finger
@@ -34,10 +34,20 @@ xr nr vss vss sky130_fd_pr__res_high_po w=1 l=19.8
 * every corner. xsn copies M1's current density, so it holds sn low only once the core
 * carries more than the pull-up. The injector's source is on ng, so its VGS is -0.6 V
 * in the working state and it is off at every corner.
-xs1 s1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1 s1 vss s0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 sn vss s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn sn ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinj vbp sn ng vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Power-down
+* vbp goes to vdd and ng to vss, which stops the core and every load on vbp. The pull-up is
+* cut and sn is held low, so the injector cannot conduct from one pull to the other. On
+* release the pull-up lifts sn again and the injector restarts the core from its zero-current
+* state. Regular devices, because their leakage lands on vbp and ng in the working state.
+xpu vbp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp to vdd in about 10 ns against the 1 pF decoupling
+xpn ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ng to vss
+xsc s0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up cut, in series with xs1
+xsh sn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the injector's gate low
 
 * Decoupling
 * 1 pF holds vbp to vdd against gate kicks from the loads. The met3 plate (c1) is on vdd.

@@ -1,6 +1,6 @@
 * Botbuf two-stage Miller OTA
 
-.subckt botbuf_ota vdd vss vbp inp inn o1 out quiet quiet_n
+.subckt botbuf_ota vdd vss vbp inp inn o1 out quiet quiet_n pd
 
 * Tail
 xm5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 6 bias units, 60 uA
@@ -34,5 +34,10 @@ xm7b d7b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92
 * no overdrive at out = 0.6 V.
 xm8 out quiet d7b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ carries the top of the out range
 xm9 out quiet_n d7b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the bottom of the out range
+
+* Power-down
+* With vbp at vdd the first stage has no current, so o1 is pulled low to hold M6 off and
+* leave no node floating. Regular and 0.5 um long, because its leakage lands on o1.
+xm11 o1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends botbuf_ota

@@ -45,16 +45,18 @@ def test_function_takes_the_worst_sample_late_and_early():
     # 0.1% at every sample and 0.5% at one, late or early; the 5% miss between samples does not count
     assert figures()["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
     assert figures(table="trim_function_early.txt")["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures(table="trim_function_late.txt")["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("log, table, message", [
     ("trim_search.log", "trim_function_dead.txt", "out of its window"),
+    ("trim_search.log", "trim_function_awake_in_power_down.txt", "in power-down"),
     ("trim_search_unfinished.log", "trim_function.txt", "did not finish"),
     ("trim_search_garbled.log", "trim_function.txt", "not a number"),
     ("trim_search_half_code.log", "trim_function.txt", "whole number"),
 ])
 def test_bad_run_fails(log, table, message):
-    # A dead bias in the function run, a search that stopped, a garbled figure and a code between steps
+    # A dead bias in the function run, out left up in power-down, a search that stopped, a garbled figure and a code between steps
     with pytest.raises(wave.WaveError, match=message):
         figures(log=log, table=table)
 

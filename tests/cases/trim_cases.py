@@ -30,11 +30,12 @@ def write_table(name, rows):
     print(f"wrote {name}, {len(rows)} rows")
 
 
-def function_run(nr=0.072, worst_at=32e-6, worst_pct=0.5, typical_pct=0.1):
+def function_run(nr=0.072, worst_at=32e-6, worst_pct=0.5, typical_pct=0.1, down_level=0.01):
     # Samples every 0.5 us; the output misses twice the input by typical_pct, and by worst_pct at
-    # worst_at. A 5% miss at 21 us, between samples, must not count.
+    # worst_at. A 5% miss at 21 us, between samples, must not count. out sits at down_level in
+    # power-down from 34 to 38 us, and is 50% short at 40 us while waking, before the first sample.
     rows = []
-    for step in range(89):
+    for step in range(95):
         time = step * 0.5e-6
         level = 0.3 if time < 20e-6 else 0.425
         error = typical_pct
@@ -42,7 +43,12 @@ def function_run(nr=0.072, worst_at=32e-6, worst_pct=0.5, typical_pct=0.1):
             error = worst_pct
         if abs(time - 21e-6) < 1e-9:
             error = 5.0
-        rows.append((time, level, 2 * level * (1 + error / 100), nr, 0.06, 0.09))
+        output = 2 * level * (1 + error / 100)
+        if 34.5e-6 <= time <= 38e-6:
+            output = down_level
+        if abs(time - 40e-6) < 1e-9:
+            output = level
+        rows.append((time, level, output, nr, 0.06, 0.09))
     return rows
 
 
@@ -54,7 +60,9 @@ def main():
     write_log("trim_search_half_code.log", {**SEARCH, "code": -23.5})
     write_table("trim_function.txt", function_run())
     write_table("trim_function_early.txt", function_run(worst_at=22e-6))
+    write_table("trim_function_late.txt", function_run(worst_at=47e-6))
     write_table("trim_function_dead.txt", function_run(nr=0.0))
+    write_table("trim_function_awake_in_power_down.txt", function_run(down_level=0.2))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ module botbuf_ctrl_tb;
 
     localparam int PINS = 9;
     localparam int CODES = 1 << PINS;
-    localparam int OUTPUTS = 16;
+    localparam int OUTPUTS = 18;
     localparam int SHOWN = 20;
 
     // Pin code bits, mode1 at the top and trim0 at the bottom
@@ -14,7 +14,7 @@ module botbuf_ctrl_tb;
     logic            drive_pins;
     wire  [PINS-1:0] pins;
 
-    wire quiet, quiet_n, sink, source;
+    wire quiet, quiet_n, pd, pd_n, sink, source;
     wire dac5, dac4, dac3, dac2, dac1, dac0;
     wire dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n;
     wire [OUTPUTS-1:0] outputs;
@@ -23,7 +23,7 @@ module botbuf_ctrl_tb;
     int checks;
 
     string output_names[OUTPUTS] = '{
-        "quiet", "quiet_n", "sink", "source",
+        "quiet", "quiet_n", "pd", "pd_n", "sink", "source",
         "dac5", "dac4", "dac3", "dac2", "dac1", "dac0",
         "dac5_n", "dac4_n", "dac3_n", "dac2_n", "dac1_n", "dac0_n"
     };
@@ -43,6 +43,8 @@ module botbuf_ctrl_tb;
         .trim0  (pins[0]),
         .quiet  (quiet),
         .quiet_n(quiet_n),
+        .pd     (pd),
+        .pd_n   (pd_n),
         .sink(sink),
         .source(source),
         .dac5   (dac5),
@@ -60,17 +62,17 @@ module botbuf_ctrl_tb;
     );
 
     // Outputs in port order, quiet at the top
-    assign outputs = {quiet, quiet_n, sink, source,
+    assign outputs = {quiet, quiet_n, pd, pd_n, sink, source,
                       dac5, dac4, dac3, dac2, dac1, dac0,
                       dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n};
 
-    // Reference mode decode, one row a mode code
-    function automatic bit expected_quiet(input int mode);
+    // Reference mode decode as {quiet, pd}, one row a mode code
+    function automatic bit [1:0] expected_mode(input int mode);
         case (mode)
-            0:       return 1'b0;
-            1:       return 1'b1;
-            2:       return 1'b1;
-            3:       return 1'b1;
+            0:       return 2'b00;  // fast
+            1:       return 2'b10;  // quiet
+            2:       return 2'b01;  // power-down
+            3:       return 2'b10;  // reserved, as quiet
             default: $fatal(1, "mode code %0d out of range", mode);
         endcase
     endfunction
@@ -80,9 +82,12 @@ module botbuf_ctrl_tb;
         int mode = code / 128;
         int sign = (code / 64) % 2;
         int magnitude = code % 64;
+        bit [1:0] decoded = expected_mode(mode);
         bit [OUTPUTS-1:0] want;
-        want[15] = expected_quiet(mode);
-        want[14] = !expected_quiet(mode);
+        want[17] = decoded[1];
+        want[16] = !decoded[1];
+        want[15] = decoded[0];
+        want[14] = !decoded[0];
         want[13] = (sign == 0);
         want[12] = (sign == 1);
         for (int group = 0; group < 6; group++) begin
@@ -122,6 +127,8 @@ module botbuf_ctrl_tb;
 
         if (quiet_n !== ~quiet)
             report($sformatf("code %b gives quiet_n %b against quiet %b", code_drive, quiet_n, quiet));
+        if (pd_n !== ~pd)
+            report($sformatf("code %b gives pd_n %b against pd %b", code_drive, pd_n, pd));
         if (sink !== ~source)
             report($sformatf("code %b gives sink %b against source %b", code_drive, sink, source));
         if ({dac5_n, dac4_n, dac3_n, dac2_n, dac1_n, dac0_n} !== ~{dac5, dac4, dac3, dac2, dac1, dac0})
