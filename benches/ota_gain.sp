@@ -18,7 +18,7 @@ xbias vdd 0 vbp pd pd_n botbuf_bias
 xdut vdd 0 vbp inp inn o1 out quiet quiet_n pd botbuf_ota
 xcc vdd 0 o1 out quiet quiet_n botbuf_ccomp
 xtrim vdd 0 vbp tap sink source dac5 dac4 dac3 dac2 dac1 dac0
-+ dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n botbuf_trim
++ dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n pd pd_n botbuf_trim
 
 * Close the loop and load the output
 xfb out inn tap 0 botbuf_fb

@@ -8,7 +8,7 @@ xbias vdd vss vbp pd pd_n botbuf_bias
 xota vdd vss vbp inp inn o1 out quiet quiet_n pd botbuf_ota
 xcc vdd vss o1 out quiet quiet_n botbuf_ccomp
 xtrim vdd vss vbp tap sink source dac5 dac4 dac3 dac2 dac1 dac0
-+ dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n botbuf_trim
++ dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n pd pd_n botbuf_trim
 
 * Estimated wiring between blocks
 cw_vbp vbp vss 40f
