@@ -21,6 +21,7 @@ Block diagram
 
    mode1, mode0,
    trim6..trim0 ---> [botbuf_ctrl] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+                                  --> pd, pd_n --> pulls in botbuf_bias, botbuf_ota, botbuf_trim
                                   --> sink, source, dac5..dac0, dac5_n..dac0_n --> botbuf_trim
 
    [botbuf_bias] --vbp--> [botbuf_ota] --o1--+--[botbuf_ccomp: Rz, Cc1, Cc2]--+
@@ -48,7 +49,7 @@ vss     supply     0 V                   ground and substrate
 inp     input      0.3 to 0.55 V         signal input, gain of 2 to out
 out     output     0.6 to 1.1 V          drives the 10 pF sample capacitor
 mode1   input      0 V or vdd, static    mode code, high bit
-mode0   input      0 V or vdd, static    mode code, low bit
+mode0   input      0 V or vdd, static    mode code, low bit, quiet when high
 trim6   input      0 V or vdd, static    trim sign, high lowers out
 trim5   input      0 V or vdd, static    trim magnitude, 32 steps
 trim4   input      0 V or vdd, static    trim magnitude, 16 steps
@@ -61,28 +62,36 @@ trim0   input      0 V or vdd, static    trim magnitude, 1 step
 Modes
 -----
 
-The mode decoder asserts quiet for every code other than 00. A reserved code therefore
-selects the quiet loop, which is stable with the larger capacitor, and never the fast one.
+The mode decoder asserts quiet whenever mode0 is high, and power-down for code 10 alone.
 
-=====  =====  =================  ===================  ======================
-mode1  mode0  Mode               Compensation         Second-stage current
-=====  =====  =================  ===================  ======================
-0      0      fast               Cc1 = 3 pF           200 uA
-0      1      quiet              Cc1 + Cc2 = 9 pF     100 uA
-1      x      reserved (quiet)   9 pF                 100 uA
-=====  =====  =================  ===================  ======================
+=====  =====  ==========================  ===================  ======================
+mode1  mode0  Mode                        Compensation         Second-stage current
+=====  =====  ==========================  ===================  ======================
+0      0      fast                        Cc1 = 3 pF           200 uA
+0      1      quiet                       Cc1 + Cc2 = 9 pF     100 uA
+1      0      power-down                  none                 none
+1      1      reserved, decoded as quiet  9 pF                 100 uA
+=====  =====  ==========================  ===================  ======================
 
 Use fast mode for conversion. Quiet mode has a lower crossover (2.85 against 7.87 MHz at tt)
-and a larger phase margin, and draws 100 uA less in the second stage.
+and a larger phase margin, and draws 100 uA less in the second stage. Power-down turns every
+current off between frames, and is described in its own section below.
+
+The legal codes are 00, 01 and 10. A change between fast and power-down, or between fast
+and quiet, moves one pin. A change between quiet and power-down moves both, and while the pins
+are skewed the code passes through 00 or 11, both of which keep the buffer running. A change
+between two legal codes therefore never passes through power-down. Only a change between 00
+and the reserved 11 can pass through 10, so avoid it.
 
 Integration
 -----------
 
 Supply
-   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 280.9 uA at tt, divider
-   and trim DAC included (supply bench, extracted core, in the sign-off run of commit 92bdd10). The
+   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 283.2 uA at tt, divider
+   and trim DAC included (supply bench, extracted core, in the sign-off run of commit b5bb597). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
-   start-up figures below are for a ramp from 0 V in 10 us.
+   start-up figures below are for a ramp from 0 V in 10 us. Power-down (code 10) draws
+   nanoamperes and wakes within 2.4 us, as described below.
 
 Input
    Drive inp from a source of up to 1 kohm. Every figure in this datasheet was taken with
@@ -107,8 +116,8 @@ Settling
    =========  ===========  ===========
    Corner     Rise (ns)    Fall (ns)
    =========  ===========  ===========
-   tt         104.6        109.9
-   ss_cold    153.8        124.9
+   tt         104.7        109.9
+   ss_cold    153.8        125.1
    ff_hot     81.2         87.7
    =========  ===========  ===========
 
@@ -149,11 +158,83 @@ ff_hot     0.248                 0.033                  420                 45
 Allow at least 0.5 us after a change to quiet mode, and 0.1 us after a change to fast mode,
 before you take a sample. The project's function bench samples 2 us after every change.
 
+Power-down
+----------
+
+Code 10 turns every current in Botbuf off, for the time between frames. The bias pulls vbp to
+vdd, which stops every PMOS current source in the OTA and the trim DAC, and pulls the
+reference's ng to vss. The start-up pull-up is cut and the injector's gate is held low, so
+nothing conducts between the two pulls. The OTA pulls o1 to vss, which holds M6 off, so out
+has no driver and the divider's 40 kohm discharges the sample capacitor. The trim DAC holds
+its reference nodes, so it wakes from the same state however long power-down lasts. The
+decoder keeps its static inputs, and its logic draws only leakage.
+
+When power-down is released, the reference restarts from its zero-current state through its
+own start-up branch, with the supply already up, and the DAC's reference follows the bias.
+You need no pulse or sequence for this. The wake-up time runs from the middle of the release
+edge on the mode pins to the later of the bias within 1% and out within 0.1% of their final
+values.
+
+The wake bench runs the buffer with inp at 0.55 V (out = 1.1 V) in the other mode, enters
+power-down at 1 us, and releases it at 15 us into the mode under test. It takes the
+power-down current as the mean from 12 to 15 us. The figures come from the sign-off run of
+commit b5bb597, with the core extracted and the divider, the trim DAC and the decoder as
+schematics. Each wake-up figure at a full-scale code is the worse of -63 and +63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-down current (nA)
+     - Wake-up into fast, code 0 (us)
+     - Wake-up into quiet, code 0 (us)
+     - Wake-up into fast, full scale (us)
+     - Wake-up into quiet, full scale (us)
+   * - tt
+     - 2.1
+     - 0.73
+     - 1.01
+     - 1.66
+     - 1.74
+   * - ss_cold
+     - 1.1
+     - 1.02
+     - 1.62
+     - 2.23
+     - 2.34
+   * - ss_hot
+     - 6.1
+     - 0.97
+     - 1.34
+     - 2.01
+     - 2.12
+   * - ff_cold
+     - 1.1
+     - 0.52
+     - 0.74
+     - 1.37
+     - 1.42
+   * - ff_hot
+     - 256
+     - 0.56
+     - 0.64
+     - 1.26
+     - 1.32
+
+At ff_hot the current is the decoder's and the devices' leakage. A power-down held from a
+supply ramp and released 5 us after the ramp's end wakes as fast as one entered from a running
+part (1.01 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
+ff_hot woke into fast mode within 0.98 to 1.12 us and 0.54 to 0.58 us.
+
+Allow 2.5 us after the release before you take a sample, at any trim code. The project's
+function bench samples 5 us after the release, and out reads 0.08 mV (ff_cold) to 6.7 mV
+(ff_hot) at the end of its 4 us power-down span.
+
 Offset trim
 -----------
 
 Seven static pins trim the input offset. trim6 is the sign and trim5 to trim0 the magnitude,
-so the code runs from -63 to +63 in steps of about 0.105 mV at tt. A current DAC of 63 equal
+so the code runs from -63 to +63 in steps of about 0.104 mV at tt. A current DAC of 63 equal
 units sources or sinks the magnitude's current at the divider node one unit below out, where
 2.5 kohm turns it into an offset without unbalancing the input pair. Magnitude 0 puts no
 current into the divider whatever the sign, so code 0 (all pins low) is the untrimmed part,
@@ -170,25 +251,25 @@ trim6  trim5..trim0  Code                          Effect on v(out)/2 - v(inp)
 
 A positive code raises out and a negative code lowers it. The DAC's unit current is a
 voltage over res_high_po, so the step follows the divider's own resistor over process and
-temperature. At tt the average step moves by -0.8% at -40 C and +1.3% at 85 C.
+temperature. At tt the average step moves by -1.3% at -40 C and +1.5% at 85 C.
 
 The table gives the sweep of every code at nominal matching, fast mode and inp = 0.425 V
 (trim_sweep bench, the OTA, the bank and the bias extracted, the DAC, the divider and the
-decoder as schematics, in the sign-off run of commit 92bdd10).
+decoder as schematics, in the sign-off run of commit b5bb597).
 
 =========  =================  =================  ===================  ==============
 Corner     Average LSB (mV)   Largest step (mV)  Full-scale shift     Steps (LSB)
                                                  (mV, smaller side)
 =========  =================  =================  ===================  ==============
-tt         0.105              0.108              6.61                 0.99 to 1.03
-ss_cold    0.100              0.102              6.30                 0.99 to 1.02
-ss_hot     0.102              0.104              6.40                 0.99 to 1.03
-ff_cold    0.108              0.111              6.82                 0.99 to 1.02
-ff_hot     0.112              0.115              7.04                 1.00 to 1.02
+tt         0.104              0.107              6.56                 0.99 to 1.03
+ss_cold    0.099              0.101              6.22                 0.99 to 1.03
+ss_hot     0.101              0.104              6.35                 0.99 to 1.03
+ff_cold    0.107              0.110              6.73                 0.99 to 1.03
+ff_hot     0.111              0.114              7.00                 0.99 to 1.03
 =========  =================  =================  ===================  ==============
 
 The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
-untrimmed offset sigma is 1.48 mV, so the range covers about 4.3 sigma at every corner.
+untrimmed offset sigma is 1.19 mV, so the range covers about 5.2 sigma at every corner.
 
 Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
 
@@ -204,17 +285,19 @@ Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench 
 Never treat trim6 as a magnitude bit. At magnitude 0 it changes nothing, so a search that
 keeps it unless the offset crosses zero always keeps it.
 
-On 16 mismatch samples at tt, the offsets at 27 C ranged from -3.30 to +2.50 mV untrimmed, and
-the search left at most 0.051 mV. With the code held, the residual reads at most 0.178 mV at
--40 or 85 C, and at most 0.157 mV in quiet mode, because quiet mode has a systematic offset of
+On 16 mismatch samples at tt, the offsets at 27 C ranged from -2.26 to +2.07 mV untrimmed, and
+the search left at most 0.048 mV. With the code held, the residual reads at most 0.181 mV at
+-40 or 85 C, and at most 0.162 mV in quiet mode, because quiet mode has a systematic offset of
 its own about 0.1 mV below fast mode's. The function sequence from a supply ramp reads at most
-0.098% at each sample's code. The untrimmed offsets move by +0.07 to +0.13 mV from 27 to
--40 C and by -0.08 to -0.13 mV from 27 to 85 C, the same way for every sample.
+0.152% at each sample's code. The untrimmed offsets move by +0.08 to +0.15 mV from 27 to
+-40 C and by -0.09 to -0.14 mV from 27 to 85 C, the same way for every sample.
 
 A full-scale code costs almost nothing elsewhere: the open-loop gain stays within 0.5 dB of
 code 0, both phase margins within 1 degree, the supply current within 0.5 uA and the
-start-up and mode-change recoveries within their rows. PSRR falls from about 70 dB to 54 to
-57 dB at 10 kHz, because the DAC's current moves with the supply by about 10% a volt.
+start-up, mode-change and wake-up times within their rows. PSRR falls from about 70 dB to 54
+to 57 dB at 10 kHz, because the DAC's current moves with the supply by about 10% a volt. A
+full-scale code adds about 1 us to the wake-up from power-down, because out waits for the
+DAC's reference to settle.
 
 .. figure:: plots/trim_sweep.png
 
@@ -225,7 +308,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit 92bdd10. The OTA, the compensation bank and the bias reference
+made on a clean clone of commit b5bb597. The OTA, the compensation bank and the bias reference
 are simulated from their extracted layout (Magic, capacitance only), and the divider, the trim
 DAC and the decoder from their schematics. Every figure is taken at trim code 0 unless the
 condition names a trim. Each figure is the worst over the corners named under
@@ -258,7 +341,7 @@ Integration, unless the condition names one corner.
    * - Phase margin, fast mode, mismatch
      - 16 samples
      - 50 deg
-     - 70.41 deg
+     - 69.98 deg
      - ff_hot
    * - Phase margin, quiet mode
      - 10 pF, closed-loop probe
@@ -273,7 +356,7 @@ Integration, unless the condition names one corner.
    * - Settling to 0.1%, falling
      - out 1.1 to 0.6 V, fast mode
      - 400 ns
-     - 124.9 ns
+     - 125.1 ns
      - ss_cold
    * - Bias start-up
      - to 99% after a 10 us supply ramp from 0 V, also 16 mismatch samples at ss_cold and
@@ -284,7 +367,7 @@ Integration, unless the condition names one corner.
    * - Input offset, sigma
      - untrimmed, 30 mismatch samples
      - 3 mV
-     - 1.48 mV
+     - 1.19 mV
      - tt
    * - PSRR, vdd to out
      - 10 kHz, fast mode
@@ -294,7 +377,7 @@ Integration, unless the condition names one corner.
    * - Supply current
      - fast mode, divider included
      - 500 uA
-     - 280.9 uA
+     - 283.2 uA
      - tt
    * - Input noise (goal, not guaranteed)
      - 100 kHz, quiet mode, divider included
@@ -304,7 +387,7 @@ Integration, unless the condition names one corner.
    * - Recovery, fast to quiet
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.466 us
+     - 0.468 us
      - ss_cold
    * - Recovery, quiet to fast
      - out = 1.1 V, to 0.1%
@@ -314,42 +397,42 @@ Integration, unless the condition names one corner.
    * - Model against transistors
      - 0.1% settling time, worse edge
      - 15 %
-     - 17.1 %, not met
+     - 17.2 %, not met
      - ss_cold
    * - Trim step
      - largest step of a sweep of every code
      - 0.2 mV
-     - 0.115 mV
+     - 0.114 mV
      - ff_hot
    * - Trim range
      - smaller shift from code 0 to -63 or +63
      - 5 mV
-     - 6.30 mV
+     - 6.22 mV
      - ss_cold
    * - Trim steps in LSB
      - each step in the sweep's average LSB
      - 0.5 to 2
-     - 0.991 to 1.026
+     - 0.986 to 1.028
      - ss_hot
    * - Trim residual, 27 C
      - 16 mismatch samples, each at its own code, inp = 0.425 V
      - 0.2 mV
-     - 0.051 mV
+     - 0.048 mV
      - tt
    * - Trim residual, -40 and 85 C
      - the same codes held
      - 0.5 mV
-     - 0.178 mV
+     - 0.181 mV
      - tt
    * - Trim residual, quiet mode
      - the same codes in quiet mode
      - 0.3 mV
-     - 0.157 mV
+     - 0.162 mV
      - tt
    * - Gain error, trimmed
      - function sequence from a supply ramp, each sample at its own code
      - 1 %
-     - 0.098 %
+     - 0.152 %
      - tt
    * - Open-loop gain, full-scale trim
      - codes -63 and +63, as above
@@ -359,12 +442,12 @@ Integration, unless the condition names one corner.
    * - Phase margins, full-scale trim
      - codes -63 and +63, fast and quiet mode
      - 50 deg
-     - 70.37 deg, 85.98 deg
+     - 70.23 deg, 85.99 deg
      - ff_hot, ss_cold
    * - PSRR, full-scale trim
      - codes -63 and +63
      - 45 dB
-     - 54.44 dB
+     - 53.81 dB
      - ss_cold
    * - Supply current change, full-scale trim
      - codes -63 and +63 against code 0
@@ -374,19 +457,54 @@ Integration, unless the condition names one corner.
    * - Recovery after a mode change, full-scale trim
      - codes -63 and +63, to quiet and to fast
      - 2 us
-     - 0.539 us, 0.069 us
+     - 0.538 us, 0.069 us
      - ss_cold, ss_hot
+   * - Power-down current, typical
+     - code 10, mean over 3 us after the pulls have settled
+     - 1 uA
+     - 0.0021 uA
+     - tt
+   * - Power-down current
+     - the same
+     - 10 uA
+     - 0.256 uA
+     - ff_hot
+   * - Wake-up into fast mode
+     - from the release of code 10 to the bias within 1% and out within 0.1%
+     - 5 us
+     - 1.02 us
+     - ss_cold
+   * - Wake-up into quiet mode
+     - the same
+     - 5 us
+     - 1.62 us
+     - ss_cold
+   * - Wake-up, mismatch
+     - into fast mode, 16 samples at ss_cold and at ff_hot
+     - 5 us
+     - 1.12 us
+     - ss_cold
+   * - Wake-up after a supply ramp
+     - code 10 held through a 10 us ramp, released 5 us after it, into fast mode
+     - 5 us
+     - 1.01 us
+     - ss_cold
+   * - Wake-up, full-scale trim
+     - codes -63 and +63, into fast and quiet mode
+     - 5 us
+     - 2.23 us, 2.34 us
+     - ss_cold
 
 The noise goal is met at the other four corners (17.56 to 23.20 nV/rtHz) and missed at ss_hot.
 Bias start-up at both full-scale trim codes is 0 us at every corner, and the input noise at
-ss_hot reads 27.32 and 27.70 nV/rtHz at codes -63 and +63. The model's agreement is met at tt
-(2.7%), ss_hot (4.3%), ff_cold (2.2%) and ff_hot (2.7%) and missed at ss_cold (17.1%), where
-the transistors' falling step leaves the 0.1% band last at 124.9 ns and the model's at
-103.6 ns.
+ss_hot reads 26.86 and 27.27 nV/rtHz at codes -63 and +63. The model's agreement is met at tt
+(2.7%), ss_hot (4.3%), ff_cold (2.2%) and ff_hot (2.7%) and missed at ss_cold (17.2%), where
+the transistors' falling step leaves the 0.1% band last at 125.1 ns and the model's at
+103.5 ns.
 
 The decoder is checked by its own testbench in Icarus, which finds no failure over all 512
 codes of the nine pins, every change of one pin and a start with floating pins. Routed through
-the stock OpenROAD flow on sky130hd, it has 4.26 ns of setup slack at the slow corner and
+the stock OpenROAD flow on sky130hd, it has 4.35 ns of setup slack at the slow corner and
 1.40 ns of hold slack at the fast one, against a 10 ns virtual clock with a 5% derate, and no
 routing, antenna or unrouted-net violation.
 
@@ -414,14 +532,14 @@ transistors':
      - ff_cold
      - ff_hot
    * - Settling, rise, model / transistors (ns)
-     - 107.5 / 104.6
+     - 107.5 / 104.7
      - 154.5 / 153.8
-     - 108.9 / 106.4
+     - 109.1 / 106.6
      - 83.9 / 82.1
      - 83.3 / 81.2
    * - Settling, fall, model / transistors (ns)
      - 109.5 / 109.9
-     - 103.6 / 124.9
+     - 103.5 / 125.1
      - 119.8 / 114.9
      - 86.8 / 86.4
      - 88.2 / 87.7
@@ -468,7 +586,7 @@ Typical curves
 
 Every curve below was drawn by ``make plots`` from its own ``signoff sim`` runs of
 ``signoff/botbuf.toml``, with the OTA, the compensation bank and the bias reference extracted
-from their layout and the divider and the mode decoder as schematics.
+from their layout and the divider, the trim DAC and the mode decoder as schematics.
 
 .. figure:: plots/step_response.png
 
@@ -489,6 +607,11 @@ from their layout and the divider and the mode decoder as schematics.
 
    Output at 1.1 V through a change from fast to quiet mode and back at tt, with the error
    beside the 0.1% band and the mode0 pin (mode_change bench).
+
+.. figure:: plots/wake.png
+
+   Output and v(nr) after power-down is released into fast mode at tt, at code 0 and at
+   code +63, with the error beside the 0.1% band (wake bench).
 
 .. figure:: layout.png
 

@@ -535,12 +535,15 @@ Plain copy of the bias drifts with temperature
 The first DAC copied vbp into long lvt PMOS units and injected into d1 or o1. Its step,
 I/gm1, moved with I_D/gm1 of the pair (-21% at -40 C and +16% at 85 C), and 16 searched
 samples read up to 0.62 mV at -40 C against the 0.5 mV row. The unit current is now a
-voltage over res_high_po: the VGS of a diode-connected nfet_01v8 fed by a 134 nA copy of vbp,
-less the VGS of an nfet_01v8_lvt, drives about 0.67 uA through 88 kohm. The lvt device's
-width sets the density term that cancels the drift. With the DAC still on the first stage,
-widths of 4, 6.5, 8 and 10 um gave a worst drift of the trimmed amount of -2.9%, -1.8%,
--1.8% and -2.3%, and 8 um was kept. With the DAC on the divider the
-average step moves by -0.8% at -40 C and +1.3% at 85 C at tt.
+voltage over res_high_po: the VGS of a diode-connected nfet_01v8 fed by a copy of vbp, less
+the VGS of an nfet_01v8_lvt, drives the reference current through a res_high_po resistor. The
+lvt device's width sets the density term that cancels the drift. With the DAC still on the
+first stage and a 134 nA copy driving 0.67 uA through 88 kohm, widths of 4, 6.5, 8 and 10 um
+gave a worst drift of the trimmed amount of -2.9%, -1.8%, -1.8% and -2.3%, and 8 um was kept.
+With the DAC on the divider the average step moved by -0.8% at -40 C and +1.3% at 85 C at tt.
+The reference was later scaled for the wake-up from power-down (see "Trim DAC slow to wake")
+to a 0.5 uA copy and 2.7 uA through 22 kohm, at the same densities, and the step now moves by
+-1.3% and +1.5%.
 
 Groups written as one wide device
 ---------------------------------
@@ -549,7 +552,8 @@ The first DAC wrote each binary group as one device of 2^K fingers. Its ss_cold 
 4.84 mV and its steps spread from 0.69 to 1.40 LSB, because the kit scales a device's corner
 shift of threshold with its total width, so a wide group moved away from the single unit at
 ss and ff. Every unit and every reference diode unit is now an instance of its own
-(pfet_01v8, 1/20), and the steps lie within 0.98 to 1.03 LSB at every corner.
+(pfet_01v8 at W/L 1/20, first 1/20 um and now 0.5/10 um), and the steps lie within 0.98 to
+1.03 LSB at every corner.
 
 Open-loop gain at a full-scale code
 -----------------------------------
@@ -598,4 +602,61 @@ In ngspice each ``op`` starts a new plot, and a vector first made with ``let`` a
 gone after the next one, so the first trim search stopped at "no such vector". The search
 keeps its figures in control variables (``set``) and the sweep makes its loop vectors before
 the first solve.
+
+Power-down
+==========
+
+Code 10 pulls vbp to vdd and ng to vss in the bias, cuts the start-up pull-up and holds sn
+low, pulls o1 to vss in the OTA, and holds the trim DAC's na low and pg at vdd. The figures
+below come from ``signoff sim signoff/botbuf.toml wake`` runs. The wake bench enters
+power-down at 1 us from the other mode and releases it at 15 us, and times the release to
+the bias within 1% and out within 0.1% of their values at 35 us.
+
+Trim DAC slow to wake
+---------------------
+
+With the pulls in the bias and the OTA alone, the schematic woke in 0.45 to 0.87 us at code 0
+in fast mode, but in 3.3 to 5.9 us at codes -63 and +63, and in 8.3 to 12.4 us when power-down
+was held from a supply ramp. The DAC's pg node carried the gates of 79 units of 1/20 um, about
+13 pF, and only the 0.67 uA reference charged it, so pg slewed at about 50 mV/us. Nothing
+held pg or na in power-down either. After 14 us pg had drifted only to 0.87 V, because xn2
+still conducted a little from na, and that conduction was most of the 0.28 uA power-down
+current at tt. After a power-down held from the ramp pg sat at 1.79 V, and out then needed
+10.1 us at tt. A code of 5 or more moves out by more than the 0.1% band, so nearly every
+trimmed part would miss the wake-up row.
+
+Three trials came first, each at code 63 after a held power-down (tt / ss_hot):
+
+- 64 reference units at the same unit current woke in 2.85 / 3.61 us after the bench's short
+  power-down but in 6.8 / 7.5 us after the ramp, because na, fed by 134 nA into about
+  96 um2 of gate, became the slowest node.
+- The same with a four times faster na stage woke in 4.0 / 4.7 us after the ramp, still set by
+  the charge of the 1/20 um units.
+- 32 short reference units woke in 1.8 / 2.2 us, which meets the row with less margin than
+  the fix.
+
+The fix scales the reference to 64 diode units and 2.7 uA, with xn2 at W/L 4 and 22 kohm
+built from the same four bars as two parallel pairs, and feeds na with 0.5 uA through xfeed
+and xn1 at their old densities and areas, with the nfets 4 um long. Every unit is now
+0.5/10 um, the same W/L on a quarter of the gate area, so the unit mismatch rose from 1.4% to
+2.9% sigma. In power-down xpn holds na low and xpp holds pg at vdd, so the DAC wakes from the
+same state however long power-down lasts. The schematic now wakes in at most 2.23 us at any
+corner, mode and code, after the ramp too. The fast-mode supply current rose by 2.4 uA at tt,
+the power-down current fell to 1.4 nA at tt, and the full-scale noise at ss_hot fell by about
+0.45 nV/rtHz, because the na stage's thermal noise is smaller at four times the current.
+
+Power-down current read as a missing prefix
+-------------------------------------------
+
+With the DAC held, pd_supply read 0.0011 uA at ss_cold, and signoff took a figure more than
+three decades under its 10 uA limit for one printed without its unit's prefix and left the
+row unmeasured. The current is right, because only leakage flows at -40 C, so the wake bench
+lists pd_supply_ua in as_printed.
+
+Implant spacing beside the power-down devices
+---------------------------------------------
+
+The vbp pull and the pull-up cut sit 0.27 um from the mirror and from the long pull-up strip.
+Their p+ implants then stood under the 0.38 um psdm spacing, and the implant is drawn across
+both gaps.
 

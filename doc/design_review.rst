@@ -63,7 +63,7 @@ run or test that covers it now. A case marked "pending" is listed in ``signoff/p
      - serious
      - M7b's gate stays on vbp and a series PMOS in its drain turns it off; vbp has a MIM
        decoupling capacitor to vdd.
-     - row function (fast, quiet, reserved, fast)
+     - row function (fast, quiet, reserved, power-down, fast)
    * - R8
      - An operating point in the zero-current state gives thirty equal offsets (sigma 0),
        leakage as supply current and no settling exit, and each reads as a pass.
@@ -185,7 +185,8 @@ The model, the mode decoder's testbench and flow, and the datasheet added the ca
        nothing in the analog rows to notice.
      - The testbench compares every code and every change of code with a reference table
        and checks quiet_n against quiet, after the pins float and once they are driven.
-     - row logic_bench; fault reserved_code_fast
+     - row logic_bench; fault reserved_code_powers_down (a decoder that powers down on 11
+       as well), which replaced reserved_code_fast when code 10 became power-down
    * - M4
      - Cc1 drawn from one 1 pF unit in both the schematic and the layout passes LVS.
      - The fast-mode phase margin falls to 38.8 degrees at tt (loopgain bench), and the
@@ -246,7 +247,7 @@ moved the DAC from the first stage to the divider.
        injects nothing, and half the samples end at full scale on the wrong side.
      - The sign comes from the code-0 reading, then only magnitude bits are searched. The
        bias window is checked after every operating point, and the deck sets no seed.
-     - row trim_residual; fault trim_sign_swapped (every sample ends at 6.3 to 10.0 mV)
+     - row trim_residual; fault trim_sign_swapped (every sample ends at 6.6 to 8.7 mV)
    * - T6
      - A compensation bank folded with dummies on every side takes about 17,000 um2.
      - Not built yet. The bank is still the drawn row of eleven units.
@@ -260,3 +261,51 @@ moved the DAC from the first stage to the divider.
        2.5 kohm turns it into an offset and the pair stays balanced. d1 stays inside the
        OTA. The full-scale gain is within 1 dB of code 0 at every corner.
      - row open_loop_gain_trim_full_scale at every corner
+
+Review of the power-down plan
+-----------------------------
+
+The power-down plan was reviewed by reading the specification, the function bench and the
+decoder against it, with no simulation. W1 came later, from a run of the extracted core at
+code +63 in which only the trim DAC's vbp was held at vdd and then released.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The function bench held code 11 from 34 to 38 us and sampled 2 us after each change.
+       With 11 as power-down, out falls through the divider with about 19 pF on it, so those
+       samples read 87 to 99% error, and a sample 2 us after waking falls inside the 5 us
+       wake-up budget.
+     - serious
+     - The reserved span keeps code 11 alone (30 to 34 us). A power-down span on code 10
+       (34 to 38 us) checks that out is below 50 mV, and the first sample after waking is
+       taken 5 us after the release. The trim bench plays the same sequence.
+     - rows function, function_typical and trimmed_function; the trim test
+       ``trim_function_awake_in_power_down``
+   * - P2
+     - With power-down on code 11, a change from 01 to 10 with mode1 rising 1 us before mode0
+       falls holds 11 for the whole skew and costs a full wake-up between two quiet codes,
+       and a stray mode1 in quiet mode powers the part down.
+     - minor
+     - Power-down is code 10 and the reserved code is 11, so quiet = mode0 and pd = mode1 and
+       not mode0. No change between two legal codes passes through power-down.
+     - the decoder's testbench over every code (row logic_bench) and the fault
+       reserved_code_powers_down; rows wake_fast and wake_quiet
+   * - W1
+     - The DAC's 79 unit gates put about 13 pF on pg, charged by its 0.67 uA reference, so
+       out took 7.2 us (tt), 7.0 us (ss_cold) and 5.9 us (ff_hot) to come within 0.1% at
+       code +63. A code of 5 or more moves out by more than the band, and a wake-up row at
+       code 0 cannot see it.
+     - serious
+     - 64 reference units at 2.7 uA, units of 0.5/10 um with a quarter of the gate area, a
+       0.5 uA na stage, and na and pg held in power-down (design notes, "Trim DAC slow to
+       wake").
+     - rows wake_fast_trim_full_scale and wake_quiet_trim_full_scale at every corner;
+       wake_after_ramp

@@ -26,6 +26,7 @@ SOURCE = "signoff sim, extracted core"
 STEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
 STARTUP_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TRIM_CORNERS = ["tt", "ss_cold", "ff_hot"]
+WAKE_CODES = [0, 63]
 
 
 class PlotError(RuntimeError):
@@ -33,19 +34,22 @@ class PlotError(RuntimeError):
 
 
 class Run:
-    def __init__(self, bench, corner, table, names, quiet=None):
-        self.bench, self.corner, self.table, self.names, self.quiet = bench, corner, table, names, quiet
-        self.label = f"{bench}-{corner}" + ("" if quiet is None else f"-quiet{quiet}")
+    def __init__(self, bench, corner, table, names, quiet=None, trim=0, ramp=None):
+        self.bench, self.corner, self.table, self.names = bench, corner, table, names
+        self.quiet, self.trim, self.ramp = quiet, trim, ramp
+        self.label = f"{bench}-{corner}" + ("" if quiet is None else f"-quiet{quiet}") + ("" if trim == 0 else f"-trim{trim}")
         self.folder = RUN_FOLDER / self.label
 
     def command(self):
         command = ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, "--samples", "0"]
         if self.quiet is not None:
             command += ["--at", f"quiet={self.quiet}"]
+        if self.ramp is not None:
+            command += ["--at", f"ramp={self.ramp}"]
 
-        # Hold the trim at code 0, so the full-scale rows add no runs of their own
+        # Hold the trim at one code, so the full-scale rows add no runs of their own
         if self.bench != "trim_sweep":
-            command += ["--at", "trim=0"]
+            command += ["--at", f"trim={self.trim}"]
         return command + ["--out", str(self.folder.relative_to(ROOT))]
 
     def execute(self):
@@ -235,6 +239,33 @@ def trim_sweep(runs):
     save(figure, "trim_sweep.png", "Offset against trim code, fast mode", "trim_sweep")
 
 
+def wake(runs):
+    """Output and v(nr) after the release of power-down at each trim code, with the error beside the 0.1% band."""
+    figure, (full, error, bias) = plt.subplots(3, 1, figsize=SIZE, sharex=True, height_ratios=[3, 2, 2])
+    for run in runs:
+        table = wave.read(run.path, ["output", "nr"])
+        time = [moment * 1e6 for moment in table["time"]]
+        shown = [index for index, moment in enumerate(time) if 14 <= moment <= 20]
+        final = wave.at(table["time"], table["output"], table["time"][-1])
+        label = f"code {run.trim:+d}, awake after {run.figures['wake_us']:.2f} us"
+        line, = full.plot([time[index] for index in shown], [table["output"][index] for index in shown], label=label)
+        error.plot([time[index] for index in shown], [1e3 * (table["output"][index] - final) for index in shown],
+                   color=line.get_color())
+        bias.plot([time[index] for index in shown], [1e3 * table["nr"][index] for index in shown], color=line.get_color())
+        band_mv = 1e3 * settle.BAND * final
+
+    error.fill_between([15, 20], -band_mv, band_mv, color="0.85")
+    for axis in (full, error, bias):
+        axis.axvline(15, color="0.5", linewidth=0.8, linestyle=":")
+    full.set_ylabel("out (V)")
+    full.legend(fontsize=7)
+    error.set_ylim(-5, 5)
+    error.set_ylabel("error (mV)")
+    bias.set_ylabel("v(nr) (mV)")
+    bias.set_xlabel("time (us), power-down released into fast mode at 15 us")
+    save(figure, "wake.png", "Wake-up from power-down at inp = 0.55 V, tt", "wake")
+
+
 def main():
     settle_runs = [Run("settle", corner, "settle", ["rise_ns", "fall_ns"]) for corner in STEP_CORNERS]
     loop_runs = [Run("loopgain", "tt", "loopgain", ["pm_deg", "crossover_mhz"], quiet=quiet) for quiet in (0, 1)]
@@ -242,15 +273,17 @@ def main():
     mode_run = Run("mode_change", "tt", "mode_change",
                    ["recovery_quiet_us", "recovery_fast_us", "kick_quiet_mv", "kick_fast_mv"])
     trim_runs = [Run("trim_sweep", corner, "trim_sweep", ["average_lsb_mv", "range_mv"]) for corner in TRIM_CORNERS]
+    wake_runs = [Run("wake", "tt", "wake", ["wake_us"], quiet=0, trim=code, ramp=0) for code in WAKE_CODES]
 
     try:
-        run_all([*settle_runs, *loop_runs, *startup_runs, mode_run, *trim_runs])
+        run_all([*settle_runs, *loop_runs, *startup_runs, mode_run, *trim_runs, *wake_runs])
         PLOT_FOLDER.mkdir(parents=True, exist_ok=True)
         step_response(settle_runs)
         loop_gain(*loop_runs)
         startup(startup_runs)
         mode_change(mode_run)
         trim_sweep(trim_runs)
+        wake(wake_runs)
     except (PlotError, wave.WaveError) as error:
         print(f"plots: Error: {error}", flush=True)
         return 1

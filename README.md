@@ -5,12 +5,14 @@ from 0.3 to 0.55 V and drives a 10 pF sample capacitor with a non-inverting gain
 output spans 0.6 to 1.1 V, and settles to 0.1% within 400 ns from 1.7 to 1.9 V and -40 to 85 C.
 The amplifier is a two-stage Miller OTA with a res_high_po feedback divider. A beta-multiplier
 reference biases it, so the chip supplies only vdd, ground, two static mode pins and seven
-static trim pins. A switched MIM compensation bank gives a fast mode and a quiet mode, and a
-current DAC on the divider trims the input offset.
+static trim pins. A switched MIM compensation bank gives a fast mode and a quiet mode, a
+power-down mode turns every current off between frames, and a current DAC on the divider trims
+the input offset.
 
 ```
  mode1, mode0,
  trim6..trim0 ---> [botbuf_ctrl] --> quiet, quiet_n --> M7b drain switch, Cc2 gates
+                                --> pd, pd_n --> pulls in botbuf_bias, botbuf_ota, botbuf_trim
                                 --> sink, source, dac5..dac0, dac5_n..dac0_n --> botbuf_trim
 
  [botbuf_bias] --vbp--> [botbuf_ota] --o1--+--[botbuf_ccomp: Rz, Cc1, Cc2]--+
@@ -28,10 +30,15 @@ current DAC on the divider trims the input offset.
 |---|---|---|---|---|
 | 0 | 0 | fast | Cc1 = 3 pF | 200 uA |
 | 0 | 1 | quiet | Cc1 + Cc2 = 9 pF | 100 uA |
-| 1 | x | reserved, decoded as quiet | 9 pF | 100 uA |
+| 1 | 0 | power-down | none | none |
+| 1 | 1 | reserved, decoded as quiet | 9 pF | 100 uA |
 
 The pins are static. After a change from fast to quiet at a high output, the empty Cc2 kicks
-the first stage's output, and the output recovers within about 0.5 us.
+the first stage's output, and the output recovers within about 0.5 us. In power-down the bias
+pulls vbp to vdd and its core to ground, the OTA pulls o1 low, out is left to the divider, and
+the buffer draws nanoamperes. On release the reference restarts through its own start-up
+branch, and the buffer is back within 2.4 us at any corner and trim code. A change between two
+legal codes (00, 01, 10) never passes through power-down.
 
 ## Offset trim
 
@@ -49,7 +56,7 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit 92bdd10. The OTA, the compensation bank and the bias reference are
+clean clone of commit b5bb597. The OTA, the compensation bank and the bias reference are
 simulated from their extracted layout (Magic, capacitance only). The divider, the trim DAC and
 the decoder are not drawn and are simulated from their schematics, and the wires between
 blocks carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on
@@ -65,73 +72,91 @@ item stands in `signoff/pending`.
 | function_typical | <= 1 % | 0.0473 |  |  |  |  | met, core extracted |
 | function | <= 1 % | 0.0473 | 0.0817 | 0.0489 | 0.0441 | 0.1050 | met, core extracted |
 | open_loop_gain | >= 60 dB | 67.28 | 65.68 | 67.12 | 67.30 | 68.80 | met, core extracted |
-| phase_margin_fast | >= 50 deg | 74.28 | 76.18 | 76.56 | 71.49 | 71.05 | met, core extracted |
+| phase_margin_fast | >= 50 deg | 74.27 | 76.18 | 76.55 | 71.48 | 71.05 | met, core extracted |
 | phase_margin_quiet | >= 50 deg | 87.67 | 86.64 | 88.55 | 86.54 | 87.93 | met, core extracted |
-| settling_rise | <= 400 ns | 104.6 | 153.8 | 106.4 | 82.1 | 81.2 | met, core extracted |
-| settling_fall | <= 400 ns | 109.9 | 124.9 | 114.9 | 86.4 | 87.7 | met, core extracted |
+| settling_rise | <= 400 ns | 104.7 | 153.8 | 106.6 | 82.1 | 81.2 | met, core extracted |
+| settling_fall | <= 400 ns | 109.9 | 125.1 | 114.9 | 86.4 | 87.7 | met, core extracted |
 | startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, core extracted |
-| offset_sigma | <= 3 mV | 1.48 |  |  |  |  | met, core extracted |
+| offset_sigma | <= 3 mV | 1.19 |  |  |  |  | met, core extracted |
 | psrr | >= 45 dB | 70.05 | 68.53 | 68.47 | 71.92 | 71.81 | met, core extracted |
-| supply_current | <= 500 uA | 280.9 |  |  |  |  | met, core extracted |
+| supply_current | <= 500 uA | 283.2 |  |  |  |  | met, core extracted |
 | noise | <= 25 nV/rtHz | 22.20 | 19.91 | 26.38 | 17.56 | 23.20 | missed at ss_hot (stretch) |
-| model_agreement | <= 15 % | 2.70 | 17.10 | 4.30 | 2.24 | 2.67 | missed at ss_cold (pending, out of reach) |
+| model_agreement | <= 15 % | 2.70 | 17.24 | 4.30 | 2.24 | 2.67 | missed at ss_cold (pending, out of reach) |
 | logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
-| flow_setup_slack | >= 0 ns | 4.259 |  |  |  |  | met, routed layout |
+| flow_setup_slack | >= 0 ns | 4.347 |  |  |  |  | met, routed layout |
 | flow_hold_slack | >= 0 ns | 1.399 |  |  |  |  | met, routed layout |
 | flow_violations | <= 0 | 0 |  |  |  |  | met, routed layout |
 
 The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
 which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
 1.732 V at tt, 1.646 V at ss_cold, 1.626 V at ss_hot, 1.839 V at ff_cold and 1.819 V at
-ff_hot. The trim DAC draws about 3.5 uA at every code, so the supply current rose from
-277.4 uA. The offset sigma moved from 1.40 to 1.48 mV because the DAC's devices shift the
-fixed-seed draws of every other device, within the 13% spread of a 30-sample estimate.
+ff_hot. The trim DAC draws about 5.9 uA at every code, so the supply current rose from
+277.4 uA before the DAC and from 280.9 uA before its faster reference. The offset sigma moved
+from 1.48 to 1.19 mV because the DAC's new devices shift the fixed-seed draws of every other
+device, within the 13% spread of a 30-sample estimate.
 
 model_agreement is missed at ss_cold after five recorded attempts, whose records the locked
 limits name as out of reach. The transistors' 0.1% time jumps where a step's overshoot or
 undershoot touches the band's edge. That jump stood at ss_hot before the trim DAC came in, and
-stands at ss_cold now, where the transistors' falling step leaves the band last at 124.9 ns and
-the model's at 103.6 ns (design notes, "Model agreement at the slow corners").
+stands at ss_cold now, where the transistors' falling step leaves the band last at 125.1 ns and
+the model's at 103.5 ns (design notes, "Model agreement at the slow corners").
 
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
-and phase_margin_fast_mismatch at ff_hot (70.41 to 71.58 deg). Two hold the recovery after a
+and phase_margin_fast_mismatch at ff_hot (69.98 to 71.55 deg). Two hold the recovery after a
 change of mode at out = 1.1 V, where the empty Cc2 kicks the first stage hardest:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_quiet | <= 2 us | 0.289 | 0.466 | 0.417 | 0.206 | 0.248 | met, core extracted |
-| mode_change_to_fast | <= 2 us | 0.049 | 0.065 | 0.069 | 0.033 | 0.033 | met, core extracted |
+| mode_change_to_quiet | <= 2 us | 0.287 | 0.468 | 0.416 | 0.208 | 0.247 | met, core extracted |
+| mode_change_to_fast | <= 2 us | 0.049 | 0.065 | 0.069 | 0.033 | 0.034 | met, core extracted |
 
-The trim rows sweep every code at each corner at nominal matching, and search 16 fixed-seed
-mismatch samples at tt, every sample passing. The search found codes from -24 to +31 for
-untrimmed offsets from -3.30 to +2.50 mV.
+The power-down rows take the mean supply current over the last 3 us of a 14 us power-down,
+and time the wake-up from the release to the bias within 1% and out within 0.1% of their
+final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (0.98 to 1.12 us) and at
+ff_hot (0.54 to 0.58 us), and wake_after_ramp releases a power-down held through the supply
+ramp. Each full-scale figure is the worse of codes -63 and +63.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| trim_lsb | <= 0.2 mV | 0.108 | 0.102 | 0.104 | 0.111 | 0.115 | met |
-| trim_range | >= 5 mV | 6.61 | 6.30 | 6.40 | 6.82 | 7.04 | met |
-| trim_step_min | >= 0.5 LSB | 0.994 | 0.992 | 0.991 | 0.995 | 0.995 | met |
-| trim_step_max | <= 2 LSB | 1.026 | 1.024 | 1.026 | 1.025 | 1.025 | met |
-| trim_residual | <= 0.2 mV | 0.051 (worst of 16) |  |  |  |  | met |
-| trim_residual_temp | <= 0.5 mV | 0.178 (worst of 16) |  |  |  |  | met |
-| trim_quiet | <= 0.3 mV | 0.157 (worst of 16) |  |  |  |  | met |
-| trimmed_function | <= 1 % | 0.098 (worst of 16) |  |  |  |  | met |
+| pd_supply_typical | <= 1 uA | 0.0021 |  |  |  |  | met, core extracted |
+| pd_supply | <= 10 uA | 0.0021 | 0.0011 | 0.0061 | 0.0011 | 0.256 | met, core extracted |
+| wake_fast | <= 5 us | 0.73 | 1.02 | 0.97 | 0.52 | 0.56 | met, core extracted |
+| wake_quiet | <= 5 us | 1.01 | 1.62 | 1.34 | 0.74 | 0.64 | met, core extracted |
+| wake_mismatch | <= 5 us |  | 1.12 |  |  | 0.58 | met, core extracted |
+| wake_after_ramp | <= 5 us | 0.73 | 1.01 | 0.97 | 0.52 | 0.56 | met, core extracted |
+| wake_fast_trim_full_scale | <= 5 us | 1.66 | 2.23 | 2.01 | 1.37 | 1.26 | met, core extracted |
+| wake_quiet_trim_full_scale | <= 5 us | 1.74 | 2.34 | 2.12 | 1.42 | 1.32 | met, core extracted |
+
+The trim rows sweep every code at each corner at nominal matching, and search 16 fixed-seed
+mismatch samples at tt, every sample passing. The search found codes from -20 to +22 for
+untrimmed offsets from -2.26 to +2.07 mV.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| trim_lsb | <= 0.2 mV | 0.107 | 0.101 | 0.104 | 0.110 | 0.114 | met |
+| trim_range | >= 5 mV | 6.56 | 6.22 | 6.35 | 6.73 | 7.00 | met |
+| trim_step_min | >= 0.5 LSB | 0.992 | 0.986 | 0.986 | 0.995 | 0.994 | met |
+| trim_step_max | <= 2 LSB | 1.027 | 1.026 | 1.028 | 1.026 | 1.026 | met |
+| trim_residual | <= 0.2 mV | 0.048 (worst of 16) |  |  |  |  | met |
+| trim_residual_temp | <= 0.5 mV | 0.181 (worst of 16) |  |  |  |  | met |
+| trim_quiet | <= 0.3 mV | 0.162 (worst of 16) |  |  |  |  | met |
+| trimmed_function | <= 1 % | 0.152 (worst of 16) |  |  |  |  | met |
 
 At both full-scale codes, -63 and +63, the binding rows hold at every corner. Each figure is the
 worse of the two codes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| open_loop_gain_trim_full_scale | >= 60 dB | 67.02 | 65.23 | 66.86 | 67.02 | 68.64 | met |
-| phase_margin_fast_trim_full_scale | >= 50 deg | 73.73 | 75.69 | 76.01 | 70.96 | 70.37 | met |
-| phase_margin_quiet_trim_full_scale | >= 50 deg | 87.27 | 85.98 | 88.18 | 86.08 | 87.67 | met |
-| psrr_trim_full_scale | >= 45 dB | 56.18 | 54.44 | 56.15 | 56.01 | 57.25 | met |
-| supply_trim_full_scale | -10 to 10 uA | -0.35 | -0.31 | -0.33 | -0.41 | -0.43 | met |
+| open_loop_gain_trim_full_scale | >= 60 dB | 67.03 | 65.23 | 66.86 | 67.02 | 68.64 | met |
+| phase_margin_fast_trim_full_scale | >= 50 deg | 73.60 | 75.55 | 75.92 | 70.78 | 70.23 | met |
+| phase_margin_quiet_trim_full_scale | >= 50 deg | 87.27 | 85.99 | 88.18 | 86.08 | 87.60 | met |
+| psrr_trim_full_scale | >= 45 dB | 55.67 | 53.81 | 55.42 | 55.66 | 56.88 | met |
+| supply_trim_full_scale | -10 to 10 uA | -0.35 | -0.32 | -0.33 | -0.42 | -0.43 | met |
 | startup_trim_full_scale | <= 10 us | 0 | 0 | 0 | 0 | 0 | met |
-| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.305 | 0.539 | 0.422 | 0.252 | 0.247 | met |
+| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.300 | 0.538 | 0.418 | 0.251 | 0.247 | met |
 | mode_change_to_fast_trim_full_scale | <= 2 us | 0.049 | 0.066 | 0.069 | 0.033 | 0.034 | met |
-| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 27.70 |  |  | missed (stretch) |
+| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 27.27 |  |  | missed (stretch) |
 
 The supply row gives the change from code 0 that is largest in size. `signoff/botbuf_crossings.toml`
 holds the binding rows at three crossing corners, with the core extracted:
@@ -139,15 +164,15 @@ holds the binding rows at three crossing corners, with the core extracted:
 | Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
 |---|---|---|---|---|
 | open_loop_gain | >= 60 dB | 63.79 | 68.25 | 67.46 |
-| phase_margin_fast | >= 50 deg | 74.43 | 70.57 | 69.96 |
-| phase_margin_quiet | >= 50 deg | 89.56 | 87.31 | 85.12 |
+| phase_margin_fast | >= 50 deg | 74.42 | 70.56 | 69.95 |
+| phase_margin_quiet | >= 50 deg | 89.56 | 87.31 | 85.11 |
 | settling_rise | <= 400 ns | 98.0 | 85.1 | 90.1 |
 | settling_fall | <= 400 ns | 108.3 | 91.3 | 92.5 |
 | startup | <= 10 us | 0 | 0 | 0 |
 
 The verdicts of that run are SIGNOFF OPEN for `signoff/botbuf.toml`, where every failed item is
 on the list of open items, and SIGNOFF PASS for the crossing configuration and the three block
-configurations. The whole of `.ci/run` took 8 minutes on 8 cores. The other crossing corners
+configurations. The whole of `.ci/run` took 12 minutes on 8 cores. The other crossing corners
 are run on the schematic outside CI, and their results are in `doc/crossings.txt`.
 
 ## Layout
@@ -161,9 +186,9 @@ n-wells tied to vdd, and every port is labelled on metal in its top cell.
 | Block | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
 | botbuf_ota | 73.34 x 78.78 | 5778.1 | pair ABBA with dummies, mirror A B B A over B A A B, M5, M7a and M7b from one row of 8/1 unit fingers, M6 halves interdigitated |
-| botbuf_bias | 46.32 x 33.76 | 1563.8 | PMOS mirror A B B A in 4/1 fingers, NMOS pair D B B A B B D in one row |
+| botbuf_bias | 47.70 x 33.76 | 1610.4 | PMOS mirror A B B A in 4/1 fingers, NMOS pair D B B A B B D in one row |
 | botbuf_ccomp | 271.58 x 27.45 | 7454.9 | eleven 1 pF MIM units in one row, D C2 C2 C1 C2 C1 C2 C1 C2 C2 D |
-| Total | | 14796.8 | against 30000 um2 |
+| Total | | 14843.4 | against 30000 um2 |
 
 The areas are the lvs figure CELL.area_um2 of the same CI run. Each block has its own
 configuration of kind analog (`signoff/botbuf_ota.toml`, `botbuf_ccomp.toml`,
@@ -177,14 +202,16 @@ Magic's full rules, LVS with Magic and netgen, and one row on the block:
 | botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.11 | 3.49 | 2.75 |
 | botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.28 | 10.42 | 8.21 |
 
-Five planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
+Six planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
 schematic and the layout must fail the startup row. A Cc1 unit drawn onto the Cc2 rail must
 fail LVS of the bank. Cc1 drawn from one unit instead of three, in the schematic and the layout
 alike, passes LVS and must fail phase_margin_fast (38.8 degrees at tt). The model bench, run
 by hand on a patched copy before the trim came in, read its Cc as 1.05 pF and its crossover as
-15.9 MHz. A decoder that reads the reserved
-code 10 as fast must fail logic_bench. A trim DAC whose sign steering is swapped must fail
-trim_residual, and every searched sample then ends at full scale with 6.3 to 10.0 mV. `make picture` renders `doc/layout.png` from the GDS.
+15.9 MHz. A decoder that powers down on the reserved code 11 as well as on 10 must fail
+logic_bench. With the hold on sn left out in power-down, in the schematic and the layout
+alike, the injector conducts from the vbp pull to the ng pull, and pd_supply must fail (40.7 to
+130.7 uA over the five corners in the CI run). A trim DAC whose sign steering is swapped must fail
+trim_residual, and every searched sample then ends at full scale with 6.6 to 8.7 mV. `make picture` renders `doc/layout.png` from the GDS.
 
 ## Sign-off
 
