@@ -26,33 +26,30 @@ bwindow_hi window_hi 0 v={nr_hi}
 .control
 op
 
-* Check the bias before the noise run
+* Check the bias before the noise runs
 let nr = v(xdut.xamp.xbias.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window, v(nr) = $&nr V"
 else
-  noise v(out) vin lin 1 100k 100k 1
+  echo "bias in its window at the operating point"
+
+  * Sweep 1 kHz to 1 GHz, 20 points a decade, so 100 kHz is the 41st point
+  noise v(out) vin dec 20 1k 1g
   setplot noise1
+  let input = inoise_spectrum
+  let output = onoise_spectrum
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.txt input output
+  echo "wrote noise.txt"
 
-  * Sum the divider's output noise and refer it to the input
-  let gain = onoise_spectrum / inoise_spectrum
-  let divider_power = 0
-  foreach part xra1.rbody xra1.rhead xra2.rbody xra2.rhead xra3.rbody xra3.rhead xra4.rbody xra4.rhead
-    let divider_power = divider_power + onoise_r.xdut.xfb.$part^2
-  end
-  foreach part xrb1.rbody xrb1.rhead xrb2.rbody xrb2.rhead xrb3.rbody xrb3.rhead xrb4.rbody xrb4.rhead
-    let divider_power = divider_power + onoise_r.xdut.xfb.$part^2
-  end
-  let divider_nv = 1e9 * sqrt(divider_power) / gain
-  let en_nv = 1e9 * inoise_spectrum
-
-  * Void the run if the poly resistors are silent
-  if divider_nv < 5
-    echo "Error: the divider makes only $&divider_nv nV/rtHz, so the poly resistors are silent"
-  else
-    echo "divider_nv = $&divider_nv"
-    echo "en_nv = $&en_nv"
-  end
+  * Write each device's output noise at 100 kHz for the post script
+  * The sweep left noise1 and its integral noise2, so this point is noise3.
+  noise v(out) vin lin 1 100k 100k 1
+  setplot noise3
+  set filetype=ascii
+  write noise_parts.raw
+  echo "wrote noise_parts.raw"
 end
 .endc
 

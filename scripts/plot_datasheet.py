@@ -13,6 +13,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 from botbuf import runlog, settle, wave  # noqa: E402
 
@@ -27,6 +28,8 @@ STEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
 STARTUP_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TRIM_CORNERS = ["tt", "ss_cold", "ff_hot"]
 WAKE_CODES = [0, 63]
+NOISE_CORNERS = ["tt", "ss_hot"]
+NOISE_TOP_HZ = 100e6
 
 
 class PlotError(RuntimeError):
@@ -266,6 +269,31 @@ def wake(runs):
     save(figure, "wake.png", "Wake-up from power-down at inp = 0.55 V, tt", "wake")
 
 
+def noise(runs):
+    """Input-referred noise density in each mode at each corner, with the 100 kHz figure marked."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    colors = {corner: f"C{number}" for number, corner in enumerate(NOISE_CORNERS)}
+    for run in runs:
+        table = wave.read(run.path, ["input"], scale="frequency")
+        shown = [index for index, hertz in enumerate(table["frequency"]) if hertz <= NOISE_TOP_HZ * (1 + 1e-6)]
+        mode = "quiet" if run.quiet else "fast"
+        label = f"{run.corner}, {mode}, {run.figures['en_nv']:.1f} nV/rtHz at 100 kHz, {run.figures['out_uv']:.0f} uV rms out"
+        axis.loglog([table["frequency"][index] for index in shown], [1e9 * table["input"][index] for index in shown],
+                    color=colors[run.corner], linestyle="-" if run.quiet else "--", label=label)
+
+    axis.axvline(1e5, color="0.5", linewidth=0.8, linestyle=":")
+    axis.grid(which="both", color="0.9")
+    axis.set_xlim(1e3, NOISE_TOP_HZ)
+    axis.set_ylim(10, 100)
+    axis.set_yticks([10, 20, 30, 50, 100])
+    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.set_xlabel("frequency (Hz); out integrated from 1 kHz to 1 GHz")
+    axis.legend(fontsize=7)
+    save(figure, "noise.png", "Input-referred noise density, gain 2, 10 pF, code 0", "noise")
+
+
 def main():
     settle_runs = [Run("settle", corner, "settle", ["rise_ns", "fall_ns"]) for corner in STEP_CORNERS]
     loop_runs = [Run("loopgain", "tt", "loopgain", ["pm_deg", "crossover_mhz"], quiet=quiet) for quiet in (0, 1)]
@@ -274,9 +302,10 @@ def main():
                    ["recovery_quiet_us", "recovery_fast_us", "kick_quiet_mv", "kick_fast_mv"])
     trim_runs = [Run("trim_sweep", corner, "trim_sweep", ["average_lsb_mv", "range_mv"]) for corner in TRIM_CORNERS]
     wake_runs = [Run("wake", "tt", "wake", ["wake_us"], quiet=0, trim=code, ramp=0) for code in WAKE_CODES]
+    noise_runs = [Run("noise", corner, "noise", ["en_nv", "out_uv"], quiet=quiet) for corner in NOISE_CORNERS for quiet in (1, 0)]
 
     try:
-        run_all([*settle_runs, *loop_runs, *startup_runs, mode_run, *trim_runs, *wake_runs])
+        run_all([*settle_runs, *loop_runs, *startup_runs, mode_run, *trim_runs, *wake_runs, *noise_runs])
         PLOT_FOLDER.mkdir(parents=True, exist_ok=True)
         step_response(settle_runs)
         loop_gain(*loop_runs)
@@ -284,6 +313,7 @@ def main():
         mode_change(mode_run)
         trim_sweep(trim_runs)
         wake(wake_runs)
+        noise(noise_runs)
     except (PlotError, wave.WaveError) as error:
         print(f"plots: Error: {error}", flush=True)
         return 1

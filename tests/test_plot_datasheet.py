@@ -47,3 +47,10 @@ def test_missing_run_log_is_refused(tmp_path):
     (run / "run.log").unlink()
     with pytest.raises(runlog.RunLogError, match="cannot read"):
         runlog.figures(plot_datasheet.logs(run / "settle.txt"), ["rise_ns"])
+
+
+def test_noise_runs_hold_their_mode_and_code_0():
+    command = plot_datasheet.Run("noise", "ss_hot", "noise", ["en_nv", "out_uv"], quiet=0).command()
+    assert command[:6] == ["signoff", "sim", "signoff/botbuf.toml", "noise", "--corner", "ss_hot"]
+    assert "quiet=0" in command and "trim=0" in command
+    assert command[-1] == "build/plots/noise-ss_hot-quiet0"
