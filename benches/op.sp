@@ -23,10 +23,11 @@ bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
 .control
-save v(vdd) v(out) v(xdut.xamp.o1) v(xdut.xamp.xota.tail) v(xdut.xamp.xota.d1) v(xdut.xamp.xota.d7b)
+save v(vdd) v(out) v(xdut.xamp.o1) v(xdut.xamp.xota.tail) v(xdut.xamp.xota.d1) v(xdut.xamp.xota.d7b) v(xdut.xamp.xota.d5b)
 save v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
 save @m.xdut.xamp.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xota.xm7a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm7b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xota.xm6b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
 
@@ -47,17 +48,20 @@ foreach level 0.3 0.55
   let vo1 = v(xdut.xamp.o1)
   let vout = v(out)
   let vd7b = v(xdut.xamp.xota.d7b)
+  let vd5b = v(xdut.xamp.xota.d5b)
   let vsup = v(vdd)
 
 * Headroom above saturation in mV
   let m1 = 1000*(vtail - vd1 - abs(@m.xdut.xamp.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m2 = 1000*(vtail - vo1 - abs(@m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m5 = 1000*(vsup - vtail - abs(@m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let m5b = 1000*(vsup - vd5b - abs(@m.xdut.xamp.xota.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m6 = 1000*(vout - abs(@m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   let m7a = 1000*(vsup - vout - abs(@m.xdut.xamp.xota.xm7a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m7b = 1000*(vsup - vd7b - abs(@m.xdut.xamp.xota.xm7b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let dvgs = 1000*(vo1 - vd1)
   let drop = 1000*(vd7b - vout)
+  let tail_drop = 1000*(vd5b - vtail)
   let id6 = 1e6*(@m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xamp.xota.xm6b.msky130_fd_pr__nfet_01v8_lvt[id])
   let gm1 = 1e6*@m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
   if $level < 0.4
@@ -73,6 +77,8 @@ foreach level 0.3 0.55
     echo "gm1_us = $&gm1"
   else
     echo "m5_headroom_mv = $&m5"
+    echo "m5b_headroom_mv = $&m5b"
+    echo "tail_switch_drop_mv = $&tail_drop"
     echo "out_high_v = $&vout"
     echo "m6_headroom_high_mv = $&m6"
     echo "m7a_headroom_high_mv = $&m7a"

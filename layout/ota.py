@@ -4,26 +4,28 @@ from devices import CONTACT, CONTACT_PITCH, box, boundary, bus, cuts, label, mos
 
 # Finger width, length and count per device
 SIZES = {
-    "xm1": (24, 2, 4),
-    "xm2": (24, 2, 4),
+    "xm1": (18, 2, 8),
+    "xm2": (18, 2, 8),
     "xm3": (15, 4, 8),
     "xm4": (15, 4, 8),
     "xm5": (8, 1, 6),
-    "xm6a": (12.5, 0.5, 16),
-    "xm6b": (12.5, 0.5, 16),
+    "xm5b": (8, 1, 4),
+    "xm6a": (11.25, 0.5, 10),
+    "xm6b": (11.25, 0.5, 26),
     "xm7a": (8, 1, 10),
     "xm7b": (8, 1, 10),
     "xm8": (10, 0.35, 4),
     "xm9": (5, 0.15, 2),
     "xm10": (10, 0.15, 2),
     "xm11": (1, 0.5, 1),
+    "xm12": (8, 0.35, 2),
 }
 
 # Rows of the mirror, one per NMOS tier
 MIRROR_ROWS = 2
 
 # Bus and trunk widths in um
-WIDE = {"vdd": 0.8, "vss": 0.8, "out": 0.8, "tail": 0.6, "o1": 0.5, "d1": 0.5, "d7b": 0.5, "s6b": 0.5}
+WIDE = {"vdd": 0.8, "vss": 0.8, "out": 0.8, "tail": 0.6, "o1": 0.5, "d1": 0.5, "d5b": 0.5, "d7b": 0.5, "s6b": 0.5}
 GATE_BUS = 0.32
 TRUNK = {"out": 1.2}
 BUS_SPACE = 0.4
@@ -102,6 +104,23 @@ def centroid_row(source, first, second, dummy=True, rows=1, flip=False):
     return gates, columns
 
 
+def split_row(source, first, second):
+    """Gates and columns of two devices of one finger size but unequal counts, given (gate, drain) of each.
+
+    Each device's finger pairs are spread along the row as evenly as the counts allow, between end dummies.
+    """
+    counts = {device: SIZES[device[0]][2] // 2 for device in (first, second)}
+    if any(SIZES[name][2] % 2 for name, *_ in counts):
+        raise ValueError(f"{first[0]} and {second[0]} need even finger counts")
+    gates, columns = [source], [source, source]
+    for _, gate, drain in spread(counts, sum(counts.values())):
+        gates += [gate, gate]
+        columns += [drain, source]
+    gates.append(source)
+    columns.append(source)
+    return gates, columns
+
+
 def spread(counts, slots):
     """Order nets over slots so that each lands as evenly as its count allows."""
     placed = dict.fromkeys(counts, 0)
@@ -155,18 +174,20 @@ def draw(layout):
         centroid_row("vss", ("xm3", "d1", "d1"), ("xm4", "d1", "o1"), rows=MIRROR_ROWS, flip=bool(tier % 2))
         for tier in range(MIRROR_ROWS)
     ]
-    unit_gates, unit_columns = unit_row("vdd", "vbp", [("xm5", "tail"), ("xm7a", "out"), ("xm7b", "d7b")])
-    if len({SIZES[name][:2] for name in ("xm5", "xm7a", "xm7b")}) != 1:
-        raise ValueError("xm5, xm7a and xm7b must share one unit finger")
-    if SIZES["xm6a"] != SIZES["xm6b"]:
-        raise ValueError("xm6a and xm6b must be matched")
+    units = [("xm5", "tail"), ("xm5b", "d5b"), ("xm7a", "out"), ("xm7b", "d7b")]
+    unit_gates, unit_columns = unit_row("vdd", "vbp", units)
+    if len({SIZES[name][:2] for name, _ in units}) != 1:
+        raise ValueError("xm5, xm5b, xm7a and xm7b must share one unit finger")
+    if SIZES["xm6a"][:2] != SIZES["xm6b"][:2]:
+        raise ValueError("xm6a and xm6b must share one finger")
 
-    # Share the out columns between the xm6 halves, whose sources differ
+    # Share the out columns between the xm6 parts, whose sources differ
     # The end dummies then sit on out, with drain, gate and source all on that net.
-    stage_gates, stage_columns = centroid_row("out", ("xm6a", "o1", "vss"), ("xm6b", "o1", "s6b"))
+    stage_gates, stage_columns = split_row("out", ("xm6a", "o1", "vss"), ("xm6b", "o1", "s6b"))
     switch_columns = ["d7b", "out"] * (SIZES["xm8"][2] // 2) + ["d7b"]
     shunt_columns = ["d7b", "out"] * (SIZES["xm9"][2] // 2) + ["d7b"]
     footer_columns = ["vss", "s6b"] * (SIZES["xm10"][2] // 2) + ["vss"]
+    tail_switch_columns = ["d5b", "tail"] * (SIZES["xm12"][2] // 2) + ["d5b"]
 
     # Place the NMOS rows in two tiers
     x_mirror = 1.0
@@ -230,12 +251,13 @@ def draw(layout):
     # Place the PMOS band in one n-well
     well_bottom = snap(lower_top + 2.0)
     ring_bottom = snap(well_bottom + 0.25)
-    upper = stack(ring_bottom + RING + 0.6, [WIDE["vdd"], WIDE["d1"], WIDE["out"], WIDE["tail"]])
-    upper_bus = {"vdd": upper[0], "d1": upper[1], "d7b": upper[1], "o1": upper[2], "out": upper[2], "tail": upper[3]}
-    y_p = snap(upper[3] + WIDE["tail"] / 2 + 0.45)
+    upper = stack(ring_bottom + RING + 0.6, [WIDE["vdd"], WIDE["d1"], WIDE["out"], WIDE["d5b"], WIDE["tail"]])
+    upper_bus = {"vdd": upper[0], "d1": upper[1], "d7b": upper[1], "o1": upper[2], "out": upper[2], "d5b": upper[3], "tail": upper[4]}
+    y_p = snap(upper[4] + WIDE["tail"] / 2 + 0.45)
     x_pair = 3.2
     x_unit = snap(x_pair + row_width("xm1", len(pair_gates)) + ROW_GAP)
     x_switch = snap(x_unit + row_width("xm5", len(unit_gates)) + ROW_GAP)
+    x_tail_switch = snap(x_switch + row_width("xm8") + ROW_GAP)
 
     # Draw the PMOS rows
     w1, l1, _ = SIZES["xm1"]
@@ -251,20 +273,27 @@ def draw(layout):
     switch_gate_bus = {"quiet": snap(y_p + w8 + 0.405 + 0.46)}
     switch = mos_row(cell, x_switch, y_p, "pfet", w8, l8, ["quiet"] * n8, switch_columns, upper_bus, switch_gate_bus, lvt=True)
 
+    w12, l12, n12 = SIZES["xm12"]
+    tail_switch_gate_bus = {"quiet_n": snap(y_p + w12 + 0.405 + 0.46)}
+    tail_switch = mos_row(
+        cell, x_tail_switch, y_p, "pfet", w12, l12, ["quiet_n"] * n12, tail_switch_columns, upper_bus, tail_switch_gate_bus, lvt=True
+    )
+
     # Collect their bus segments
     for row, columns, gates, gate_bus in (
         (pair, pair_columns, pair_gates, pair_gate_bus),
         (unit, unit_columns, unit_gates, unit_gate_bus),
         (switch, switch_columns, ["quiet"] * n8, switch_gate_bus),
+        (tail_switch, tail_switch_columns, ["quiet_n"] * n12, tail_switch_gate_bus),
     ):
         for x, net in zip(row.sd_x, columns):
             buses.add(net, upper_bus[net], x, WIDE[net])
         for x, net in zip(row.gate_x, gates):
             buses.add(net, gate_bus[net], x, GATE_BUS)
-    upper_top = max(pair_gate_bus["tail"], unit_gate_bus["vbp"], switch_gate_bus["quiet"]) + GATE_BUS / 2
+    upper_top = max(pair_gate_bus["tail"], unit_gate_bus["vbp"], switch_gate_bus["quiet"], tail_switch_gate_bus["quiet_n"]) + GATE_BUS / 2
 
     # Draw the well and its tap ring
-    ring_left, ring_right = snap(x_pair - 1.2 - RING), snap(switch.right + 1.2 + RING)
+    ring_left, ring_right = snap(x_pair - 1.2 - RING), snap(tail_switch.right + 1.2 + RING)
     ring_top = snap(upper_top + 0.6 + RING)
     tap_ring(cell, ring_left, ring_bottom, ring_right, ring_top, "n")
     box(cell, "nwell", ring_left - 0.25, well_bottom, ring_right + 0.25, ring_top + 0.25)
@@ -313,6 +342,9 @@ def draw(layout):
         ]),
         ("d7b", snap((shunt.left + shunt.right) / 2), [(upper_bus["d7b"], WIDE["d7b"]), (second["lower"]["d7b"], WIDE["d7b"])]),
         ("s6b", footer.sd_x[1], [(second["lower"]["s6b"], WIDE["s6b"]), (first["lower"]["s6b"], WIDE["s6b"])]),
+        ("quiet_n", snap((tail_switch.left + tail_switch.right) / 2), [
+            (tail_switch_gate_bus["quiet_n"], GATE_BUS), (shunt_gate_bus["quiet_n"], GATE_BUS),
+        ]),
     ]
     for net, x, stops in trunks:
         width = TRUNK.get(net, 0.6)
