@@ -64,17 +64,18 @@ Modes
 
 The mode decoder asserts quiet whenever mode0 is high, and power-down for code 10 alone.
 
-=====  =====  ==========================  ===================  ======================
-mode1  mode0  Mode                        Compensation         Second-stage current
-=====  =====  ==========================  ===================  ======================
-0      0      fast                        Cc1 = 3 pF           200 uA
-0      1      quiet                       Cc1 + Cc2 = 9 pF     100 uA
-1      0      power-down                  none                 none
-1      1      reserved, decoded as quiet  9 pF                 100 uA
-=====  =====  ==========================  ===================  ======================
+=====  =====  ==========================  ================  ============  ======================
+mode1  mode0  Mode                        Compensation      Tail current  Second-stage current
+=====  =====  ==========================  ================  ============  ======================
+0      0      fast                        Cc1 = 3 pF        60 uA         200 uA
+0      1      quiet                       Cc1 + Cc2 = 9 pF  100 uA        100 uA
+1      0      power-down                  none              none          none
+1      1      reserved, decoded as quiet  9 pF              100 uA        100 uA
+=====  =====  ==========================  ================  ============  ======================
 
-Use fast mode for conversion. Quiet mode has a lower crossover (2.85 against 7.87 MHz at tt)
-and a larger phase margin, and draws 100 uA less in the second stage. Power-down turns every
+Use fast mode for conversion. Quiet mode has a lower crossover (4.52 against 8.39 MHz at tt)
+and a larger phase margin. It draws 100 uA less in the second stage and 40 uA more in the
+tail, which lowers the input noise, so it draws about 60 uA less in total. Power-down turns every
 current off between frames, and is described in its own section below.
 
 The legal codes are 00, 01 and 10. A change between fast and power-down, or between fast
@@ -87,16 +88,16 @@ Integration
 -----------
 
 Supply
-   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 283.2 uA at tt, divider
-   and trim DAC included (supply bench, extracted core, in the sign-off run of commit b5bb597). The
+   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 287.7 uA at tt, divider
+   and trim DAC included (supply bench, extracted core, in the sign-off run of commit ffc067e). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
    start-up figures below are for a ramp from 0 V in 10 us. Power-down (code 10) draws
-   nanoamperes and wakes within 2.4 us, as described below.
+   nanoamperes and wakes within 2.1 us, as described below.
 
 Input
    Drive inp from a source of up to 1 kohm. Every figure in this datasheet was taken with
    1 kohm in series and 1 ns edges. The input sees the gate of a PMOS pair transistor
-   (96/2 um), so it draws no DC current.
+   (144/2 um), so it draws no DC current.
 
 Output
    Connect out to the sample capacitor, which is 10 pF at nominal and spans 8.9 to 11.2 pF
@@ -109,22 +110,22 @@ Mode and trim pins
 
 Settling
    In fast mode a 0.25 V input step that moves out from 0.6 to 1.1 V, or back, settles to
-   0.1% of its final value within 153.8 ns at the three corners below. The time is
+   0.1% of its final value within 151.8 ns at the three corners below. The time is
    measured from the input edge's midpoint (settle bench, extracted core, runs of
    ``make plots``).
 
    =========  ===========  ===========
    Corner     Rise (ns)    Fall (ns)
    =========  ===========  ===========
-   tt         104.7        109.9
-   ss_cold    153.8        125.1
-   ff_hot     81.2         87.7
+   tt         135.8        109.3
+   ss_cold    151.8        148.1
+   ff_hot     108.5        112.0
    =========  ===========  ===========
 
 Start-up
    The bias reference reaches its final state before the 10 us supply ramp ends, at every
-   corner. v(nr) comes within 1% of its final value at a supply of 1.626 V (ss_hot) to
-   1.839 V (ff_cold), below the final supply of each corner (startup bench, extracted core,
+   corner. v(nr) comes within 1% of its final value at a supply of 1.627 V (ss_hot) to
+   1.840 V (ff_cold), below the final supply of each corner (startup bench, extracted core,
    runs of ``make plots``).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistor and capacitor
@@ -150,13 +151,50 @@ mode decoder as schematics.
 =========  ====================  =====================  ==================  ===================
 Corner     Fast to quiet (us)    Quiet to fast (us)     Kick to quiet (mV)  Kick to fast (mV)
 =========  ====================  =====================  ==================  ===================
-tt         0.289                 0.049                  381                 34
-ss_cold    0.466                 0.065                  325                 26
-ff_hot     0.248                 0.033                  420                 45
+tt         0.346                 0.086                  368                 48
+ss_cold    0.565                 0.077                  303                 32
+ff_hot     0.190                 0.080                  412                 70
 =========  ====================  =====================  ==================  ===================
 
-Allow at least 0.5 us after a change to quiet mode, and 0.1 us after a change to fast mode,
+Allow at least 0.6 us after a change to quiet mode, and 0.1 us after a change to fast mode,
 before you take a sample. The project's function bench samples 2 us after every change.
+
+Noise
+-----
+
+The input noise comes from three parts: the NMOS mirror M3/M4, the divider, whose 40 kohm the
+specification fixes, and the PMOS pair. Quiet mode joins four more units to the tail, which
+raises the pair's gm and lowers both the pair's and the mirror's noise referred to the input.
+The noise row is taken at 100 kHz in quiet mode, and the noise bench refers each part's
+output noise to the input by the gain. The table gives the parts in nV/rtHz at code 0 (noise
+bench, extracted core, in the sign-off run of commit ffc067e). The parts add in power.
+
+==================  ============  ============
+Part                tt            ss_hot
+==================  ============  ============
+M3/M4 mirror        11.43         13.71
+M1/M2 pair          8.00          9.35
+divider             12.87         15.20
+trim DAC            0.002         0.002
+everything else     0.14          0.20
+total               18.98         22.51
+==================  ============  ============
+
+At a full-scale code the trim DAC adds its reference chain's and, for a positive code, its
+sink mirror's noise. At ss_hot it gives 3.15 nV/rtHz at -63 and 3.47 at +63, and the total
+reads 22.79 and 22.82. The bias block's noise then reaches tap through the DAC too, and
+"everything else" rises to about 1.6 nV/rtHz.
+
+The integrated output noise from 1 kHz to 1 GHz is an estimate from the same .noise run,
+to compare with the ADC's LSB. It reads 110.6 uV rms at tt and 114.0 uV rms at ss_hot in
+quiet mode, and 170.6 and 175.2 uV rms in fast mode, whose wider bandwidth lets more of the
+divider's and the amplifier's noise through. Fast mode's spot noise at 100 kHz is 20.7 nV/rtHz
+at tt and 24.6 at ss_hot, because its tail is smaller (noise bench runs of ``make plots``).
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density from 1 kHz to 100 MHz in fast and quiet mode at tt and
+   ss_hot, at code 0 (noise bench).
 
 Power-down
 ----------
@@ -178,7 +216,7 @@ values.
 The wake bench runs the buffer with inp at 0.55 V (out = 1.1 V) in the other mode, enters
 power-down at 1 us, and releases it at 15 us into the mode under test. It takes the
 power-down current as the mean from 12 to 15 us. The figures come from the sign-off run of
-commit b5bb597, with the core extracted and the divider, the trim DAC and the decoder as
+commit ffc067e, with the core extracted and the divider, the trim DAC and the decoder as
 schematics. Each wake-up figure at a full-scale code is the worse of -63 and +63.
 
 .. list-table::
@@ -191,40 +229,40 @@ schematics. Each wake-up figure at a full-scale code is the worse of -63 and +63
      - Wake-up into fast, full scale (us)
      - Wake-up into quiet, full scale (us)
    * - tt
-     - 2.1
-     - 0.73
-     - 1.01
-     - 1.66
-     - 1.74
-   * - ss_cold
-     - 1.1
-     - 1.02
-     - 1.62
-     - 2.23
-     - 2.34
-   * - ss_hot
-     - 6.1
+     - 2.2
+     - 0.84
      - 0.97
-     - 1.34
-     - 2.01
-     - 2.12
+     - 1.50
+     - 1.53
+   * - ss_cold
+     - 1.2
+     - 1.15
+     - 1.56
+     - 2.02
+     - 2.06
+   * - ss_hot
+     - 6.4
+     - 1.11
+     - 1.30
+     - 1.85
+     - 1.90
    * - ff_cold
-     - 1.1
-     - 0.52
-     - 0.74
-     - 1.37
-     - 1.42
+     - 1.2
+     - 0.61
+     - 0.70
+     - 1.21
+     - 1.23
    * - ff_hot
-     - 256
-     - 0.56
-     - 0.64
-     - 1.26
-     - 1.32
+     - 278
+     - 0.66
+     - 0.67
+     - 1.14
+     - 1.16
 
 At ff_hot the current is the decoder's and the devices' leakage. A power-down held from a
 supply ramp and released 5 us after the ramp's end wakes as fast as one entered from a running
-part (1.01 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
-ff_hot woke into fast mode within 0.98 to 1.12 us and 0.54 to 0.58 us.
+part (1.16 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
+ff_hot woke into fast mode within 1.11 to 1.24 us and 0.64 to 0.69 us.
 
 Allow 2.5 us after the release before you take a sample, at any trim code. The project's
 function bench samples 5 us after the release, and out reads 0.08 mV (ff_cold) to 6.7 mV
@@ -251,25 +289,25 @@ trim6  trim5..trim0  Code                          Effect on v(out)/2 - v(inp)
 
 A positive code raises out and a negative code lowers it. The DAC's unit current is a
 voltage over res_high_po, so the step follows the divider's own resistor over process and
-temperature. At tt the average step moves by -1.3% at -40 C and +1.5% at 85 C.
+temperature, and the trim_residual_temp row holds its drift together with the offset's own.
 
 The table gives the sweep of every code at nominal matching, fast mode and inp = 0.425 V
 (trim_sweep bench, the OTA, the bank and the bias extracted, the DAC, the divider and the
-decoder as schematics, in the sign-off run of commit b5bb597).
+decoder as schematics, in the sign-off run of commit ffc067e).
 
 =========  =================  =================  ===================  ==============
 Corner     Average LSB (mV)   Largest step (mV)  Full-scale shift     Steps (LSB)
                                                  (mV, smaller side)
 =========  =================  =================  ===================  ==============
-tt         0.104              0.107              6.56                 0.99 to 1.03
-ss_cold    0.099              0.101              6.22                 0.99 to 1.03
-ss_hot     0.101              0.104              6.35                 0.99 to 1.03
-ff_cold    0.107              0.110              6.73                 0.99 to 1.03
-ff_hot     0.111              0.114              7.00                 0.99 to 1.03
+tt         0.104              0.107              6.51                 0.99 to 1.03
+ss_cold    0.098              0.101              6.16                 0.96 to 1.03
+ss_hot     0.101              0.104              6.31                 0.98 to 1.03
+ff_cold    0.106              0.109              6.68                 0.98 to 1.03
+ff_hot     0.111              0.114              6.97                 0.99 to 1.03
 =========  =================  =================  ===================  ==============
 
 The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
-untrimmed offset sigma is 1.19 mV, so the range covers about 5.2 sigma at every corner.
+untrimmed offset sigma is 0.87 mV, so the range covers about 7 sigma at every corner.
 
 Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
 
@@ -285,16 +323,17 @@ Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench 
 Never treat trim6 as a magnitude bit. At magnitude 0 it changes nothing, so a search that
 keeps it unless the offset crosses zero always keeps it.
 
-On 16 mismatch samples at tt, the offsets at 27 C ranged from -2.26 to +2.07 mV untrimmed, and
-the search left at most 0.048 mV. With the code held, the residual reads at most 0.181 mV at
--40 or 85 C, and at most 0.162 mV in quiet mode, because quiet mode has a systematic offset of
-its own about 0.1 mV below fast mode's. The function sequence from a supply ramp reads at most
-0.152% at each sample's code. The untrimmed offsets move by +0.08 to +0.15 mV from 27 to
--40 C and by -0.09 to -0.14 mV from 27 to 85 C, the same way for every sample.
+On 16 mismatch samples at tt, the offsets at 27 C ranged from -1.78 to +1.23 mV untrimmed, and
+the search left at most 0.055 mV. With the code held, the residual reads at most 0.171 mV at
+-40 or 85 C, and at most 0.252 mV in quiet mode, because quiet mode has a systematic offset of
+its own (its larger tail and its single M6 half set o1 a few millivolts from d1). The function
+sequence from a supply ramp reads at most 0.142% at each sample's code. The untrimmed offsets
+move by +0.07 to +0.11 mV from 27 to -40 C and by -0.08 to -0.10 mV from 27 to 85 C, the same
+way for every sample.
 
 A full-scale code costs almost nothing elsewhere: the open-loop gain stays within 0.5 dB of
 code 0, both phase margins within 1 degree, the supply current within 0.5 uA and the
-start-up, mode-change and wake-up times within their rows. PSRR falls from about 70 dB to 54
+start-up, mode-change and wake-up times within their rows. PSRR falls from 65 to 69 dB to 54
 to 57 dB at 10 kHz, because the DAC's current moves with the supply by about 10% a volt. A
 full-scale code adds about 1 us to the wake-up from power-down, because out waits for the
 DAC's reference to settle.
@@ -308,7 +347,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit b5bb597. The OTA, the compensation bank and the bias reference
+made on a clean clone of commit ffc067e. The OTA, the compensation bank and the bias reference
 are simulated from their extracted layout (Magic, capacitance only), and the divider, the trim
 DAC and the decoder from their schematics. Every figure is taken at trim code 0 unless the
 condition names a trim. Each figure is the worst over the corners named under
@@ -326,37 +365,37 @@ Integration, unless the condition names one corner.
    * - Gain error, whole buffer
      - from a 10 us supply ramp, inp 0.3, 0.425 and 0.55 V, each mode
      - 1 %
-     - 0.105 %
+     - 0.157 %
      - ff_hot
    * - Open-loop gain
      - divider and 10 pF attached, both modes, out 0.6 to 1.1 V
      - 60 dB
-     - 65.68 dB
+     - 66.15 dB
      - ss_cold
    * - Phase margin, fast mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 71.05 deg
+     - 63.94 deg
      - ff_hot
    * - Phase margin, fast mode, mismatch
      - 16 samples
      - 50 deg
-     - 69.98 deg
+     - 63.28 deg
      - ff_hot
    * - Phase margin, quiet mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 86.54 deg
+     - 81.48 deg
      - ff_cold
    * - Settling to 0.1%, rising
      - 0.25 V input step, out 0.6 to 1.1 V, fast mode
      - 400 ns
-     - 153.8 ns
+     - 151.8 ns
      - ss_cold
    * - Settling to 0.1%, falling
      - out 1.1 to 0.6 V, fast mode
      - 400 ns
-     - 125.1 ns
+     - 148.1 ns
      - ss_cold
    * - Bias start-up
      - to 99% after a 10 us supply ramp from 0 V, also 16 mismatch samples at ss_cold and
@@ -367,38 +406,38 @@ Integration, unless the condition names one corner.
    * - Input offset, sigma
      - untrimmed, 30 mismatch samples
      - 3 mV
-     - 1.19 mV
+     - 0.87 mV
      - tt
    * - PSRR, vdd to out
      - 10 kHz, fast mode
      - 45 dB
-     - 68.47 dB
+     - 65.03 dB
      - ss_hot
    * - Supply current
      - fast mode, divider included
      - 500 uA
-     - 283.2 uA
+     - 287.7 uA
      - tt
    * - Input noise (goal, not guaranteed)
      - 100 kHz, quiet mode, divider included
      - 25 nV/rtHz
-     - 26.38 nV/rtHz
+     - 22.51 nV/rtHz
      - ss_hot
    * - Recovery, fast to quiet
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.468 us
+     - 0.565 us
      - ss_cold
    * - Recovery, quiet to fast
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.069 us
-     - ss_hot
+     - 0.086 us
+     - tt
    * - Model against transistors
      - 0.1% settling time, worse edge
      - 15 %
-     - 17.2 %, not met
-     - ss_cold
+     - 2.77 %
+     - ff_hot
    * - Trim step
      - largest step of a sweep of every code
      - 0.2 mV
@@ -407,100 +446,102 @@ Integration, unless the condition names one corner.
    * - Trim range
      - smaller shift from code 0 to -63 or +63
      - 5 mV
-     - 6.22 mV
+     - 6.16 mV
      - ss_cold
    * - Trim steps in LSB
      - each step in the sweep's average LSB
      - 0.5 to 2
-     - 0.986 to 1.028
-     - ss_hot
+     - 0.956 to 1.030
+     - ss_cold
    * - Trim residual, 27 C
      - 16 mismatch samples, each at its own code, inp = 0.425 V
      - 0.2 mV
-     - 0.048 mV
+     - 0.055 mV
      - tt
    * - Trim residual, -40 and 85 C
      - the same codes held
      - 0.5 mV
-     - 0.181 mV
+     - 0.171 mV
      - tt
    * - Trim residual, quiet mode
      - the same codes in quiet mode
      - 0.3 mV
-     - 0.162 mV
+     - 0.252 mV
      - tt
    * - Gain error, trimmed
      - function sequence from a supply ramp, each sample at its own code
      - 1 %
-     - 0.152 %
+     - 0.142 %
      - tt
    * - Open-loop gain, full-scale trim
      - codes -63 and +63, as above
      - 60 dB
-     - 65.23 dB
+     - 65.71 dB
      - ss_cold
    * - Phase margins, full-scale trim
      - codes -63 and +63, fast and quiet mode
      - 50 deg
-     - 70.23 deg, 85.99 deg
-     - ff_hot, ss_cold
+     - 63.16 deg, 80.79 deg
+     - ff_hot, ff_cold
    * - PSRR, full-scale trim
      - codes -63 and +63
      - 45 dB
-     - 53.81 dB
+     - 53.65 dB
      - ss_cold
    * - Supply current change, full-scale trim
      - codes -63 and +63 against code 0
      - +-10 uA
-     - -0.43 uA
+     - -0.44 uA
      - ff_hot
    * - Recovery after a mode change, full-scale trim
      - codes -63 and +63, to quiet and to fast
      - 2 us
-     - 0.538 us, 0.069 us
-     - ss_cold, ss_hot
+     - 0.578 us, 0.094 us
+     - ss_cold, tt
+   * - Input noise, full-scale trim (goal)
+     - codes -63 and +63, as above
+     - 25 nV/rtHz
+     - 22.82 nV/rtHz
+     - ss_hot
    * - Power-down current, typical
      - code 10, mean over 3 us after the pulls have settled
      - 1 uA
-     - 0.0021 uA
+     - 0.0022 uA
      - tt
    * - Power-down current
      - the same
      - 10 uA
-     - 0.256 uA
+     - 0.278 uA
      - ff_hot
    * - Wake-up into fast mode
      - from the release of code 10 to the bias within 1% and out within 0.1%
      - 5 us
-     - 1.02 us
+     - 1.15 us
      - ss_cold
    * - Wake-up into quiet mode
      - the same
      - 5 us
-     - 1.62 us
+     - 1.56 us
      - ss_cold
    * - Wake-up, mismatch
      - into fast mode, 16 samples at ss_cold and at ff_hot
      - 5 us
-     - 1.12 us
+     - 1.24 us
      - ss_cold
    * - Wake-up after a supply ramp
      - code 10 held through a 10 us ramp, released 5 us after it, into fast mode
      - 5 us
-     - 1.01 us
+     - 1.16 us
      - ss_cold
    * - Wake-up, full-scale trim
      - codes -63 and +63, into fast and quiet mode
      - 5 us
-     - 2.23 us, 2.34 us
+     - 2.02 us, 2.06 us
      - ss_cold
 
-The noise goal is met at the other four corners (17.56 to 23.20 nV/rtHz) and missed at ss_hot.
-Bias start-up at both full-scale trim codes is 0 us at every corner, and the input noise at
-ss_hot reads 26.86 and 27.27 nV/rtHz at codes -63 and +63. The model's agreement is met at tt
-(2.7%), ss_hot (4.3%), ff_cold (2.2%) and ff_hot (2.7%) and missed at ss_cold (17.2%), where
-the transistors' falling step leaves the 0.1% band last at 125.1 ns and the model's at
-103.5 ns.
+The noise goal is met at every corner (15.14 to 22.51 nV/rtHz at code 0), and bias start-up
+at both full-scale trim codes is 0 us at every corner. The model's agreement is met at every
+corner, from 1.38% at tt to 2.77% at ff_hot.
 
 The decoder is checked by its own testbench in Icarus, which finds no failure over all 512
 codes of the nine pins, every change of one pin and a start with floating pins. Routed through
@@ -532,51 +573,51 @@ transistors':
      - ff_cold
      - ff_hot
    * - Settling, rise, model / transistors (ns)
-     - 107.5 / 104.7
-     - 154.5 / 153.8
-     - 109.1 / 106.6
-     - 83.9 / 82.1
-     - 83.3 / 81.2
+     - 133.9 / 135.8
+     - 154.1 / 151.8
+     - 135.6 / 132.1
+     - 112.8 / 112.3
+     - 108.5 / 108.5
    * - Settling, fall, model / transistors (ns)
-     - 109.5 / 109.9
-     - 103.5 / 125.1
-     - 119.8 / 114.9
-     - 86.8 / 86.4
-     - 88.2 / 87.7
+     - 109.5 / 109.3
+     - 148.5 / 148.1
+     - 140.1 / 139.9
+     - 105.1 / 107.6
+     - 108.9 / 112.0
    * - Phase margin, fast mode, model / transistors (deg)
-     - 74.0 / 74.3
-     - 75.1 / 76.2
-     - 76.2 / 76.6
-     - 71.2 / 71.5
-     - 71.3 / 71.1
+     - 68.0 / 68.4
+     - 70.2 / 71.3
+     - 70.4 / 70.8
+     - 65.1 / 65.6
+     - 64.0 / 63.9
    * - Phase margin, quiet mode, model / transistors (deg)
-     - 87.9 / 87.7
-     - 86.7 / 86.6
-     - 88.7 / 88.6
-     - 86.8 / 86.5
-     - 88.4 / 87.9
+     - 84.0 / 83.5
+     - 83.1 / 82.9
+     - 85.6 / 85.2
+     - 82.1 / 81.5
+     - 83.7 / 82.9
    * - Gain error, model / transistors (%)
-     - -0.071 / -0.062
-     - -0.079 / -0.067
-     - -0.074 / -0.064
-     - -0.069 / -0.061
-     - -0.069 / -0.047
+     - -0.069 / -0.062
+     - -0.079 / -0.068
+     - -0.073 / -0.065
+     - -0.066 / -0.059
+     - -0.067 / -0.046
    * - Offset, model / transistors (mV)
-     - 0.27 / 0.22
-     - 0.51 / 0.44
-     - 0.29 / 0.23
-     - 0.26 / 0.21
-     - 0.02 / -0.09
+     - 0.28 / 0.24
+     - 0.52 / 0.46
+     - 0.31 / 0.26
+     - 0.26 / 0.22
+     - 0.05 / -0.06
    * - Noise at 100 kHz, quiet, model / transistors (nV/rtHz)
-     - 22.14 / 22.20
-     - 19.84 / 19.91
-     - 26.32 / 26.38
-     - 17.50 / 17.56
-     - 23.16 / 23.20
+     - 18.96 / 18.98
+     - 17.24 / 17.29
+     - 22.48 / 22.51
+     - 15.11 / 15.14
+     - 19.62 / 19.64
 
 The offset here is the systematic one at nominal matching, taken as out = gain (inp +
-offset). At tt the noise splits into 15.1 nV/rtHz from the mirror, 12.9 from the divider and
-9.8 from the pair. ``make records`` runs the model for what CI does not: settling against
+offset). At tt the model's noise splits into 11.5 nV/rtHz from the mirror, 12.9 from the
+divider and 7.8 from the pair. ``make records`` runs the model for what CI does not: settling against
 the sample capacitor from 5 to 15 pF, and the gain error across the input range, at tt,
 ss_cold and ff_hot. Its last results, from the tree before the trim DAC came in, are in
 ``doc/model_records.txt``.

@@ -660,3 +660,63 @@ The vbp pull and the pull-up cut sit 0.27 um from the mirror and from the long p
 Their p+ implants then stood under the 0.38 um psdm spacing, and the implant is drawn across
 both gaps.
 
+
+Quiet-mode noise
+================
+
+The noise bench sweeps .noise from 1 kHz to 1 GHz and refers each part's output noise at
+100 kHz to the input. Its post script finds the parts by their cell and nets in the netlist
+that the run used, so the same split holds for the extracted OTA, whose devices are renamed.
+The figures below come from ``signoff sim signoff/botbuf.toml noise`` runs in quiet mode.
+
+Trim DAC noise at full scale
+----------------------------
+
+With the DAC's reference scaled for the wake-up, the stretch row read 26.86 and
+27.27 nV/rtHz at ss_hot at codes -63 and +63 against 26.38 at code 0, so the DAC added 5.0
+and 6.9 nV/rtHz in quadrature. Its parts at +63 were the reference chain (4.4, of which the
+diode side of the threshold-difference pair, xn1, gave 3.2), the sink mirror (4.8, which only
+a positive code uses), its own units (1.8) and the bias block's noise arriving through the
+feed copy (1.5 to 1.6). Note that ngspice lists each res_high_po a second and a third time,
+as its thermal and 1/f parts, and a sum over every vector counts the resistors twice.
+
+The feed copy and xn1 are now four units each, which halves their noise at the same density,
+and two xn2 units on 11 kohm carry 5.4 uA into 128 reference diode units, which keeps the unit
+current and cuts the rest of the chain by the root of 2. The sink mirror's sources sit on
+110 kohm of res_high_po a side, which drops 0.28 V at full scale at ss_hot and leaves 0.46 V
+across the output device. A degeneration of three bars a side (66 kohm) left the +63 code
+about 4.0 nV/rtHz above code 0, and five bars took it to 3.8. The DAC now adds 3.5 and
+3.8 nV/rtHz, and the fast-mode supply current rose by 4.2 uA. The gate lines are not
+filtered, because a pole low enough to help at 100 kHz would hold the trimmed amount back for
+tens of microseconds after a wake-up.
+
+Quiet-mode tail raises VGS3
+---------------------------
+
+At ss_hot the stretch row read 26.38 nV/rtHz at code 0, of which the mirror gave 18.1, the
+divider 15.2 and the pair 11.8. Extra tail units in quiet mode lower the mirror's and the
+pair's input-referred noise, but the mirror then carries 50 uA a side against 30 uA, and VGS3
+rose by 35 mV at fs_hot with four units and 53 mV with six, not the 15 mV that the plan
+expected. With M6 left as it was, o1 fell 35 to 55 mV below d1 and the quiet-mode gain at the
+fs_hot crossing fell to 48 to 53 dB. The trials, on the schematic at ss_hot unless named:
+
+- Four tail units alone read 24.17 nV/rtHz with 53.0 dB at fs_hot, and six read 23.50 with
+  48.0 dB, M1 117 mV above VDSAT at fs_hot and M5 85 mV above it at sf_cold.
+- A 192/2 pair alone read 23.63 with 65.3 dB at fs_hot, but the fast-mode phase margin at
+  ff_hot fell to 61.0 degrees.
+- Four units with M6 split 120/280 held 64.0 dB at fs_hot but read 24.17, and six units with a
+  100/300 split read 23.51 but 61.87 dB at fs_hot.
+- A 144/2 pair with four units, drawn and extracted, read 22.51 with a 125/275 split, but
+  trim_quiet read 0.312 mV at one sample, and with a 100/300 split trim_quiet held but the
+  quiet gain at fs_hot read 61.93 dB.
+
+The split sets o1 against d1 in quiet mode. o1 further below d1 gives more gain at fs_hot and
+a larger quiet-mode offset, and o1 closer to d1 the reverse. The kept design has a 144/2 pair,
+four tail units (xm5b) behind a 16/0.35 lvt switch on quiet_n (xm12), and M6 split 112.5/292.5
+in 11.25 um fingers, so xm6a alone runs at a density where VGS6 rises with VGS3. The noise
+reads 22.51 nV/rtHz at ss_hot, the fs_hot crossing's gain 64.5 dB in fast mode, trim_quiet
+0.25 mV, and the fast-mode phase margin at ff_hot 63.9 degrees. The quiet gain at fs_hot at
+out = 0.6 V peaks sharply in o1 - d1 (62 to 78 dB between -6 and -14 mV on the schematic), so
+a later change to M6 or to the mirror must be checked there. The sections "Open-loop gain at
+the fs crossing at 85 C" and "Offset budget" above give the sizes of their time (each M6 half
+200/0.5, a 96/2 pair).

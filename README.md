@@ -26,18 +26,19 @@ the input offset.
 
 ## Modes
 
-| mode1 | mode0 | Mode | Compensation | Second-stage current |
-|---|---|---|---|---|
-| 0 | 0 | fast | Cc1 = 3 pF | 200 uA |
-| 0 | 1 | quiet | Cc1 + Cc2 = 9 pF | 100 uA |
-| 1 | 0 | power-down | none | none |
-| 1 | 1 | reserved, decoded as quiet | 9 pF | 100 uA |
+| mode1 | mode0 | Mode | Compensation | Tail current | Second-stage current |
+|---|---|---|---|---|---|
+| 0 | 0 | fast | Cc1 = 3 pF | 60 uA | 200 uA |
+| 0 | 1 | quiet | Cc1 + Cc2 = 9 pF | 100 uA | 100 uA |
+| 1 | 0 | power-down | none | none | none |
+| 1 | 1 | reserved, decoded as quiet | 9 pF | 100 uA | 100 uA |
 
 The pins are static. After a change from fast to quiet at a high output, the empty Cc2 kicks
-the first stage's output, and the output recovers within about 0.5 us. In power-down the bias
+the first stage's output, and the output recovers within about 0.6 us. Quiet mode's larger
+tail lowers the input noise to at most 22.5 nV/rtHz at 100 kHz. In power-down the bias
 pulls vbp to vdd and its core to ground, the OTA pulls o1 low, out is left to the divider, and
 the buffer draws nanoamperes. On release the reference restarts through its own start-up
-branch, and the buffer is back within 2.4 us at any corner and trim code. A change between two
+branch, and the buffer is back within 2.1 us at any corner and trim code. A change between two
 legal codes (00, 01, 10) never passes through power-down.
 
 ## Offset trim
@@ -56,32 +57,32 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit b5bb597. The OTA, the compensation bank and the bias reference are
+clean clone of commit ffc067e. The OTA, the compensation bank and the bias reference are
 simulated from their extracted layout (Magic, capacitance only). The divider, the trim DAC and
 the decoder are not drawn and are simulated from their schematics, and the wires between
 blocks carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on
 the schematic". Every row of the specification runs at trim code 0, the untrimmed part. The
 offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise row is a stretch goal,
-printed and not binding. model_agreement compares the behavioural model, fitted to block runs
+printed and not binding, and it is met at every corner. model_agreement compares the behavioural model, fitted to block runs
 of the extracted core at each corner, with the transistors' settling time. The logic and flow
-rows judge the decoder's RTL and its routed layout, which have no process corner. Every open
-item stands in `signoff/pending`.
+rows judge the decoder's RTL and its routed layout, which have no process corner. Every row is
+met, and `signoff/pending` holds no open item.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 1 % | 0.0473 |  |  |  |  | met, core extracted |
-| function | <= 1 % | 0.0473 | 0.0817 | 0.0489 | 0.0441 | 0.1050 | met, core extracted |
-| open_loop_gain | >= 60 dB | 67.28 | 65.68 | 67.12 | 67.30 | 68.80 | met, core extracted |
-| phase_margin_fast | >= 50 deg | 74.27 | 76.18 | 76.55 | 71.48 | 71.05 | met, core extracted |
-| phase_margin_quiet | >= 50 deg | 87.67 | 86.64 | 88.55 | 86.54 | 87.93 | met, core extracted |
-| settling_rise | <= 400 ns | 104.7 | 153.8 | 106.6 | 82.1 | 81.2 | met, core extracted |
-| settling_fall | <= 400 ns | 109.9 | 125.1 | 114.9 | 86.4 | 87.7 | met, core extracted |
+| function_typical | <= 1 % | 0.0591 |  |  |  |  | met, core extracted |
+| function | <= 1 % | 0.0591 | 0.0846 | 0.0545 | 0.0510 | 0.1574 | met, core extracted |
+| open_loop_gain | >= 60 dB | 67.93 | 66.15 | 67.93 | 67.79 | 70.33 | met, core extracted |
+| phase_margin_fast | >= 50 deg | 68.43 | 71.29 | 70.84 | 65.55 | 63.94 | met, core extracted |
+| phase_margin_quiet | >= 50 deg | 83.54 | 82.87 | 85.19 | 81.48 | 82.89 | met, core extracted |
+| settling_rise | <= 400 ns | 135.8 | 151.8 | 132.1 | 112.3 | 108.5 | met, core extracted |
+| settling_fall | <= 400 ns | 109.3 | 148.1 | 139.9 | 107.6 | 112.0 | met, core extracted |
 | startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, core extracted |
-| offset_sigma | <= 3 mV | 1.19 |  |  |  |  | met, core extracted |
-| psrr | >= 45 dB | 70.05 | 68.53 | 68.47 | 71.92 | 71.81 | met, core extracted |
-| supply_current | <= 500 uA | 283.2 |  |  |  |  | met, core extracted |
-| noise | <= 25 nV/rtHz | 22.20 | 19.91 | 26.38 | 17.56 | 23.20 | missed at ss_hot (stretch) |
-| model_agreement | <= 15 % | 2.70 | 17.24 | 4.30 | 2.24 | 2.67 | missed at ss_cold (pending, out of reach) |
+| offset_sigma | <= 3 mV | 0.87 |  |  |  |  | met, core extracted |
+| psrr | >= 45 dB | 66.66 | 65.14 | 65.03 | 68.54 | 68.35 | met, core extracted |
+| supply_current | <= 500 uA | 287.7 |  |  |  |  | met, core extracted |
+| noise | <= 25 nV/rtHz | 18.98 | 17.29 | 22.51 | 15.14 | 19.64 | met, core extracted (stretch) |
+| model_agreement | <= 15 % | 1.38 | 1.49 | 2.60 | 2.31 | 2.77 | met, core extracted |
 | logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
 | flow_setup_slack | >= 0 ns | 4.347 |  |  |  |  | met, routed layout |
 | flow_hold_slack | >= 0 ns | 1.399 |  |  |  |  | met, routed layout |
@@ -89,90 +90,88 @@ item stands in `signoff/pending`.
 
 The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
 which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
-1.732 V at tt, 1.646 V at ss_cold, 1.626 V at ss_hot, 1.839 V at ff_cold and 1.819 V at
-ff_hot. The trim DAC draws about 5.9 uA at every code, so the supply current rose from
-277.4 uA before the DAC and from 280.9 uA before its faster reference. The offset sigma moved
-from 1.48 to 1.19 mV because the DAC's new devices shift the fixed-seed draws of every other
-device, within the 13% spread of a 30-sample estimate.
+1.733 V at tt, 1.647 V at ss_cold, 1.627 V at ss_hot, 1.840 V at ff_cold and 1.821 V at
+ff_hot. The trim DAC draws about 10 uA at every code, so the supply current rose from
+277.4 uA before the DAC. The offset sigma moved from 1.48 to 0.87 mV, because the pair widened
+from 96/2 to 144/2 and the new devices shift the fixed-seed draws of every other device.
 
-model_agreement is missed at ss_cold after five recorded attempts, whose records the locked
-limits name as out of reach. The transistors' 0.1% time jumps where a step's overshoot or
-undershoot touches the band's edge. That jump stood at ss_hot before the trim DAC came in, and
-stands at ss_cold now, where the transistors' falling step leaves the band last at 125.1 ns and
-the model's at 103.5 ns (design notes, "Model agreement at the slow corners").
+model_agreement was missed at ss_cold after five recorded attempts, whose records the locked
+limits name as out of reach, because the transistors' 0.1% time jumps where a step's overshoot
+or undershoot touches the band's edge (design notes, "Model agreement at the slow corners").
+With the wider pair and the resplit second stage the falling step at ss_cold no longer touches
+the band's edge, and the row is met at every corner.
 
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
-and phase_margin_fast_mismatch at ff_hot (69.98 to 71.55 deg). Two hold the recovery after a
+and phase_margin_fast_mismatch at ff_hot (63.28 to 64.21 deg). Two hold the recovery after a
 change of mode at out = 1.1 V, where the empty Cc2 kicks the first stage hardest:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_quiet | <= 2 us | 0.287 | 0.468 | 0.416 | 0.208 | 0.247 | met, core extracted |
-| mode_change_to_fast | <= 2 us | 0.049 | 0.065 | 0.069 | 0.033 | 0.034 | met, core extracted |
+| mode_change_to_quiet | <= 2 us | 0.346 | 0.565 | 0.417 | 0.273 | 0.190 | met, core extracted |
+| mode_change_to_fast | <= 2 us | 0.086 | 0.077 | 0.082 | 0.071 | 0.080 | met, core extracted |
 
 The power-down rows take the mean supply current over the last 3 us of a 14 us power-down,
 and time the wake-up from the release to the bias within 1% and out within 0.1% of their
-final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (0.98 to 1.12 us) and at
-ff_hot (0.54 to 0.58 us), and wake_after_ramp releases a power-down held through the supply
+final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (1.11 to 1.24 us) and at
+ff_hot (0.64 to 0.69 us), and wake_after_ramp releases a power-down held through the supply
 ramp. Each full-scale figure is the worse of codes -63 and +63.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| pd_supply_typical | <= 1 uA | 0.0021 |  |  |  |  | met, core extracted |
-| pd_supply | <= 10 uA | 0.0021 | 0.0011 | 0.0061 | 0.0011 | 0.256 | met, core extracted |
-| wake_fast | <= 5 us | 0.73 | 1.02 | 0.97 | 0.52 | 0.56 | met, core extracted |
-| wake_quiet | <= 5 us | 1.01 | 1.62 | 1.34 | 0.74 | 0.64 | met, core extracted |
-| wake_mismatch | <= 5 us |  | 1.12 |  |  | 0.58 | met, core extracted |
-| wake_after_ramp | <= 5 us | 0.73 | 1.01 | 0.97 | 0.52 | 0.56 | met, core extracted |
-| wake_fast_trim_full_scale | <= 5 us | 1.66 | 2.23 | 2.01 | 1.37 | 1.26 | met, core extracted |
-| wake_quiet_trim_full_scale | <= 5 us | 1.74 | 2.34 | 2.12 | 1.42 | 1.32 | met, core extracted |
+| pd_supply_typical | <= 1 uA | 0.0022 |  |  |  |  | met, core extracted |
+| pd_supply | <= 10 uA | 0.0022 | 0.0012 | 0.0064 | 0.0012 | 0.278 | met, core extracted |
+| wake_fast | <= 5 us | 0.84 | 1.15 | 1.11 | 0.61 | 0.66 | met, core extracted |
+| wake_quiet | <= 5 us | 0.97 | 1.56 | 1.30 | 0.70 | 0.67 | met, core extracted |
+| wake_mismatch | <= 5 us |  | 1.24 |  |  | 0.69 | met, core extracted |
+| wake_after_ramp | <= 5 us | 0.84 | 1.16 | 1.11 | 0.61 | 0.66 | met, core extracted |
+| wake_fast_trim_full_scale | <= 5 us | 1.50 | 2.02 | 1.85 | 1.21 | 1.14 | met, core extracted |
+| wake_quiet_trim_full_scale | <= 5 us | 1.53 | 2.06 | 1.90 | 1.23 | 1.16 | met, core extracted |
 
 The trim rows sweep every code at each corner at nominal matching, and search 16 fixed-seed
-mismatch samples at tt, every sample passing. The search found codes from -20 to +22 for
-untrimmed offsets from -2.26 to +2.07 mV.
+mismatch samples at tt, every sample passing. The search found codes from -12 to +17 for
+untrimmed offsets from -1.78 to +1.23 mV.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| trim_lsb | <= 0.2 mV | 0.107 | 0.101 | 0.104 | 0.110 | 0.114 | met |
-| trim_range | >= 5 mV | 6.56 | 6.22 | 6.35 | 6.73 | 7.00 | met |
-| trim_step_min | >= 0.5 LSB | 0.992 | 0.986 | 0.986 | 0.995 | 0.994 | met |
-| trim_step_max | <= 2 LSB | 1.027 | 1.026 | 1.028 | 1.026 | 1.026 | met |
-| trim_residual | <= 0.2 mV | 0.048 (worst of 16) |  |  |  |  | met |
-| trim_residual_temp | <= 0.5 mV | 0.181 (worst of 16) |  |  |  |  | met |
-| trim_quiet | <= 0.3 mV | 0.162 (worst of 16) |  |  |  |  | met |
-| trimmed_function | <= 1 % | 0.152 (worst of 16) |  |  |  |  | met |
+| trim_lsb | <= 0.2 mV | 0.107 | 0.101 | 0.104 | 0.109 | 0.114 | met |
+| trim_range | >= 5 mV | 6.51 | 6.16 | 6.31 | 6.68 | 6.97 | met |
+| trim_step_min | >= 0.5 LSB | 0.986 | 0.956 | 0.983 | 0.982 | 0.989 | met |
+| trim_step_max | <= 2 LSB | 1.029 | 1.030 | 1.030 | 1.027 | 1.027 | met |
+| trim_residual | <= 0.2 mV | 0.055 (worst of 16) |  |  |  |  | met |
+| trim_residual_temp | <= 0.5 mV | 0.171 (worst of 16) |  |  |  |  | met |
+| trim_quiet | <= 0.3 mV | 0.252 (worst of 16) |  |  |  |  | met |
+| trimmed_function | <= 1 % | 0.142 (worst of 16) |  |  |  |  | met |
 
 At both full-scale codes, -63 and +63, the binding rows hold at every corner. Each figure is the
 worse of the two codes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| open_loop_gain_trim_full_scale | >= 60 dB | 67.03 | 65.23 | 66.86 | 67.02 | 68.64 | met |
-| phase_margin_fast_trim_full_scale | >= 50 deg | 73.60 | 75.55 | 75.92 | 70.78 | 70.23 | met |
-| phase_margin_quiet_trim_full_scale | >= 50 deg | 87.27 | 85.99 | 88.18 | 86.08 | 87.60 | met |
-| psrr_trim_full_scale | >= 45 dB | 55.67 | 53.81 | 55.42 | 55.66 | 56.88 | met |
-| supply_trim_full_scale | -10 to 10 uA | -0.35 | -0.32 | -0.33 | -0.42 | -0.43 | met |
+| open_loop_gain_trim_full_scale | >= 60 dB | 67.69 | 65.71 | 67.68 | 67.52 | 70.19 | met |
+| phase_margin_fast_trim_full_scale | >= 50 deg | 67.80 | 70.72 | 70.26 | 64.88 | 63.16 | met |
+| phase_margin_quiet_trim_full_scale | >= 50 deg | 82.93 | 81.86 | 84.61 | 80.79 | 82.45 | met |
+| psrr_trim_full_scale | >= 45 dB | 55.48 | 53.65 | 55.11 | 55.56 | 56.60 | met |
+| supply_trim_full_scale | -10 to 10 uA | -0.36 | -0.33 | -0.34 | -0.42 | -0.44 | met |
 | startup_trim_full_scale | <= 10 us | 0 | 0 | 0 | 0 | 0 | met |
-| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.300 | 0.538 | 0.418 | 0.251 | 0.247 | met |
-| mode_change_to_fast_trim_full_scale | <= 2 us | 0.049 | 0.066 | 0.069 | 0.033 | 0.034 | met |
-| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 27.27 |  |  | missed (stretch) |
+| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.354 | 0.578 | 0.431 | 0.279 | 0.199 | met |
+| mode_change_to_fast_trim_full_scale | <= 2 us | 0.094 | 0.077 | 0.082 | 0.074 | 0.082 | met |
+| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 22.82 |  |  | met (stretch) |
 
 The supply row gives the change from code 0 that is largest in size. `signoff/botbuf_crossings.toml`
 holds the binding rows at three crossing corners, with the core extracted:
 
 | Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
 |---|---|---|---|---|
-| open_loop_gain | >= 60 dB | 63.79 | 68.25 | 67.46 |
-| phase_margin_fast | >= 50 deg | 74.42 | 70.56 | 69.95 |
-| phase_margin_quiet | >= 50 deg | 89.56 | 87.31 | 85.11 |
-| settling_rise | <= 400 ns | 98.0 | 85.1 | 90.1 |
-| settling_fall | <= 400 ns | 108.3 | 91.3 | 92.5 |
+| open_loop_gain | >= 60 dB | 64.51 | 70.05 | 67.94 |
+| phase_margin_fast | >= 50 deg | 67.65 | 63.39 | 63.92 |
+| phase_margin_quiet | >= 50 deg | 85.93 | 82.17 | 79.89 |
+| settling_rise | <= 400 ns | 129.7 | 114.4 | 124.5 |
+| settling_fall | <= 400 ns | 106.6 | 117.1 | 117.4 |
 | startup | <= 10 us | 0 | 0 | 0 |
 
-The verdicts of that run are SIGNOFF OPEN for `signoff/botbuf.toml`, where every failed item is
-on the list of open items, and SIGNOFF PASS for the crossing configuration and the three block
-configurations. The whole of `.ci/run` took 12 minutes on 8 cores. The other crossing corners
+The verdict of that run is SIGNOFF PASS for `signoff/botbuf.toml`, the crossing configuration
+and the three block configurations. The whole of `.ci/run` took 15 minutes on 8 cores. The other crossing corners
 are run on the schematic outside CI, and their results are in `doc/crossings.txt`.
 
 ## Layout
@@ -185,10 +184,10 @@ n-wells tied to vdd, and every port is labelled on metal in its top cell.
 
 | Block | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
-| botbuf_ota | 73.34 x 78.78 | 5778.1 | pair ABBA with dummies, mirror A B B A over B A A B, M5, M7a and M7b from one row of 8/1 unit fingers, M6 halves interdigitated |
+| botbuf_ota | 97.79 x 73.69 | 7205.7 | pair A B B A A B B A with dummies, mirror A B B A over B A A B, M5, M5b, M7a and M7b from one row of 8/1 unit fingers, the M6 halves spread along one row |
 | botbuf_bias | 47.70 x 33.76 | 1610.4 | PMOS mirror A B B A in 4/1 fingers, NMOS pair D B B A B B D in one row |
 | botbuf_ccomp | 271.58 x 27.45 | 7454.9 | eleven 1 pF MIM units in one row, D C2 C2 C1 C2 C1 C2 C1 C2 C2 D |
-| Total | | 14843.4 | against 30000 um2 |
+| Total | | 16271.0 | against 30000 um2 |
 
 The areas are the lvs figure CELL.area_um2 of the same CI run. Each block has its own
 configuration of kind analog (`signoff/botbuf_ota.toml`, `botbuf_ccomp.toml`,
@@ -197,7 +196,7 @@ Magic's full rules, LVS with Magic and netgen, and one row on the block:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| botbuf_ota | ota_gain, with the drawn bias and bank beside it | >= 60 dB | 67.28 | 65.68 | 68.80 |
+| botbuf_ota | ota_gain, with the drawn bias and bank beside it | >= 60 dB | 67.93 | 66.15 | 70.33 |
 | botbuf_bias | unit_current, one 8/1 load unit | 6 to 16 uA | 10.09 | 6.69 | 15.17 |
 | botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.11 | 3.49 | 2.75 |
 | botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.28 | 10.42 | 8.21 |
@@ -205,13 +204,13 @@ Magic's full rules, LVS with Magic and netgen, and one row on the block:
 Six planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
 schematic and the layout must fail the startup row. A Cc1 unit drawn onto the Cc2 rail must
 fail LVS of the bank. Cc1 drawn from one unit instead of three, in the schematic and the layout
-alike, passes LVS and must fail phase_margin_fast (38.8 degrees at tt). The model bench, run
+alike, passes LVS and must fail phase_margin_fast (32.5 degrees at tt). The model bench, run
 by hand on a patched copy before the trim came in, read its Cc as 1.05 pF and its crossover as
 15.9 MHz. A decoder that powers down on the reserved code 11 as well as on 10 must fail
 logic_bench. With the hold on sn left out in power-down, in the schematic and the layout
 alike, the injector conducts from the vbp pull to the ng pull, and pd_supply must fail (40.7 to
-130.7 uA over the five corners in the CI run). A trim DAC whose sign steering is swapped must fail
-trim_residual, and every searched sample then ends at full scale with 6.6 to 8.7 mV. `make picture` renders `doc/layout.png` from the GDS.
+130.9 uA over the five corners in the CI run). A trim DAC whose sign steering is swapped must fail
+trim_residual, and every searched sample then ends at full scale with 6.6 to 8.4 mV. `make picture` renders `doc/layout.png` from the GDS.
 
 ## Sign-off
 
