@@ -13,20 +13,28 @@ def read(path):
     return wave.read(path, ["nr", "injector_vgs", "nr_lo", "nr_hi", "supply"])
 
 
-def final_state(table):
-    """v(nr) at 60 us, and the reason the core has not started, or None if it runs."""
-    time, nr = table["time"], table["nr"]
-    final = wave.at(time, nr, FINAL_TIME)
-    low = wave.at(time, table["nr_lo"], FINAL_TIME)
-    high = wave.at(time, table["nr_hi"], FINAL_TIME)
+def not_running(table, when):
+    """The reason the core is not in its working state at a time, or None if it is.
+
+    The table needs the columns nr, nr_lo, nr_hi and injector_vgs.
+    """
+    time = table["time"]
+    nr = wave.at(time, table["nr"], when)
+    low = wave.at(time, table["nr_lo"], when)
+    high = wave.at(time, table["nr_hi"], when)
     if not low < high:
         raise wave.WaveError(f"bias window {low:.4g} to {high:.4g} V is empty")
-    if not low <= final <= high:
-        return final, f"v(nr) = {final:.4g} V at 60 us lies outside its window, {low:.4g} to {high:.4g} V"
-    injector = wave.at(time, table["injector_vgs"], FINAL_TIME)
+    if not low <= nr <= high:
+        return f"v(nr) = {nr:.4g} V at {when * 1e6:g} us lies outside its window, {low:.4g} to {high:.4g} V"
+    injector = wave.at(time, table["injector_vgs"], when)
     if injector > 0:
-        return final, f"the start-up injector's VGS is {injector:.3f} V at 60 us, so it still conducts"
-    return final, None
+        return f"the start-up injector's VGS is {injector:.3f} V at {when * 1e6:g} us, so it still conducts"
+    return None
+
+
+def final_state(table):
+    """v(nr) at 60 us, and the reason the core has not started, or None if it runs."""
+    return wave.at(table["time"], table["nr"], FINAL_TIME), not_running(table, FINAL_TIME)
 
 
 def bias_us(path):

@@ -2,7 +2,7 @@
 
 import sys
 
-from botbuf import wave
+from botbuf import startup, wave
 
 RELEASE = 15.0005e-6
 FINAL_TIME = 35e-6
@@ -18,17 +18,10 @@ def read(path):
 
 def awake(table):
     """The reason the buffer is not running at 35 us, or None if it is."""
+    dead = startup.not_running(table, FINAL_TIME)
+    if dead:
+        return dead
     time = table["time"]
-    nr = wave.at(time, table["nr"], FINAL_TIME)
-    low = wave.at(time, table["nr_lo"], FINAL_TIME)
-    high = wave.at(time, table["nr_hi"], FINAL_TIME)
-    if not low < high:
-        raise wave.WaveError(f"bias window {low:.4g} to {high:.4g} V is empty")
-    if not low <= nr <= high:
-        return f"v(nr) = {nr:.4g} V at 35 us lies outside its window, {low:.4g} to {high:.4g} V"
-    injector = wave.at(time, table["injector_vgs"], FINAL_TIME)
-    if injector > 0:
-        return f"the start-up injector's VGS is {injector:.3f} V at 35 us, so it still conducts"
     output = wave.at(time, table["output"], FINAL_TIME)
     wanted = 2 * wave.at(time, table["input"], FINAL_TIME)
     if abs(output - wanted) > GAIN_TOLERANCE * abs(wanted):
