@@ -18,17 +18,23 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Mode and trim decoder netlist from its RTL
-mode:
-	python3 scripts/gen_ctrl.py
+# Mode and trim decoder, placed and routed: build/gds/botbuf_ctrl.gds and spice/botbuf_ctrl.spice
+# The stamp reruns the flow only when the RTL, the flow or the converter changes.
+CTRL_SOURCES := rtl/botbuf_ctrl.sv flow/build.sh $(wildcard flow/botbuf_ctrl/*) scripts/ctrl_spice.py
+mode: build/flow/mode.done
+build/flow/mode.done: $(CTRL_SOURCES)
+	flow/build.sh
+	touch $@
 
-# Core layout: build/gds/botbuf_ota.gds, botbuf_ccomp.gds and botbuf_bias.gds
-layout:
+# Layout: the blocks, then the amplifier and the macro in build/gds, and the macro's LEF in build/lef
+layout: mode
 	$(PYTHON_EXE) layout/botbuf_core.py
+	$(PYTHON_EXE) layout/botbuf_top.py
+	python3 scripts/macro_lef.py build/gds/botbuf.gds build/lef/botbuf.lef
 
-# Picture of the drawn core for the README
+# Picture of the drawn macro for the README
 picture: layout
-	$(PYTHON_EXE) scripts/render_layout.py build/gds doc/layout.png
+	$(PYTHON_EXE) scripts/render_layout.py build/gds/botbuf.gds doc/layout.png
 
 # Datasheet curves in doc/plots, from their own runs in build/plots
 plots: venv mode layout
@@ -42,8 +48,8 @@ records: venv mode layout
 logic:
 	tests/logic/run.sh
 
-# Mode and trim decoder through the stock OpenROAD flow, into build/flow
-flow:
+# Slack and violations of the routed mode and trim decoder
+flow: mode
 	flow/run.sh
 
 # Measurement and model tests

@@ -9,7 +9,7 @@ vpd pdsrc 0 0
 rpd pdsrc pd 1k
 rpd_n vdd pd_n 1k
 
-xdut vdd 0 vbp pd pd_n botbuf_bias
+xdut vdd 0 vbp pd pd_n nr ng sn botbuf_bias
 
 * OTA gate load on vbp, 25 of the 26 units of M5, M7a and M7b
 xload dload vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=25 ad=30.16 as=30.16 pd=215.54 ps=215.54

@@ -23,7 +23,7 @@ bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
 .control
-save v(inp) v(out) v(xdut.inn) v(xdut.xamp.xbias.nr) v(vdd) v(window_lo) v(window_hi)
+save v(inp) v(out) v(xdut.inn) v(xdut.xamp.nr) v(vdd) v(window_lo) v(window_hi)
 
 * Read the supply for the quiet mode pin
 op
@@ -51,7 +51,7 @@ foreach q 0 1
     op
 
 * Check the bias
-    let vnr = v(xdut.xamp.xbias.nr)
+    let vnr = v(xdut.xamp.nr)
     if vnr < v(window_lo) | vnr > v(window_hi)
       echo "Error: bias out of its window, v(nr) = $&vnr V"
       quit

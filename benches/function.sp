@@ -29,15 +29,15 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
-.save v(inp) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+.save v(inp) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 
 .control
 tran 10n 47u 0 20n uic
-linearize v(inp) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+linearize v(inp) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 
 * Check the bias once settled in fast mode, at 20 us
 let settled = 2000
-let nr = v(xdut.xamp.xbias.nr)[settled]
+let nr = v(xdut.xamp.nr)[settled]
 let worst = -1
 if nr < v(window_lo)[settled] | nr > v(window_hi)[settled]
   echo "Error: bias out of its window at 20 us, v(nr) = $&nr V"

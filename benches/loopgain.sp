@@ -22,18 +22,17 @@ xcl outa 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 vprb outb outa dc 0 ac 1
 iprb 0 outb dc 0 ac 0
 xfb outb inn tap 0 botbuf_fb
-cw_inn inn 0 15f
 
 * Bias window as node voltages
 bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
 .control
-save v(outb) i(vprb) v(xamp.xbias.nr) v(window_lo) v(window_hi)
+save v(outb) i(vprb) v(xamp.nr) v(window_lo) v(window_hi)
 
 * Check the bias at the operating point
 op
-let vnr = v(xamp.xbias.nr)
+let vnr = v(xamp.nr)
 if vnr < v(window_lo) | vnr > v(window_hi)
   echo "Error: bias out of its window, v(nr) = $&vnr V"
   quit

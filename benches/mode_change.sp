@@ -26,11 +26,11 @@ bwindow_hi window_hi 0 v={nr_hi}
 btrim_code trim_code 0 v={trim}
 
 .control
-save v(m0src) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi) v(trim_code)
+save v(m0src) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi) v(trim_code)
 
 * Check the bias at the starting point
 op
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window, v(nr) = $&nr V"
   quit

@@ -27,7 +27,7 @@ bwindow_hi window_hi 0 v={nr_hi}
 op
 
 * Check the bias before the noise runs
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window, v(nr) = $&nr V"
 else

@@ -24,7 +24,7 @@ bwindow_hi window_hi 0 v={nr_hi}
 
 .control
 save v(vdd) v(out) v(xdut.xamp.o1) v(xdut.xamp.xota.tail) v(xdut.xamp.xota.d1) v(xdut.xamp.xota.d7b) v(xdut.xamp.xota.d5b)
-save v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+save v(xdut.xamp.nr) v(window_lo) v(window_hi)
 save @m.xdut.xamp.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xamp.xota.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xota.xm6a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -36,7 +36,7 @@ foreach level 0.3 0.55
   op
 
 * Check the bias
-  let vnr = v(xdut.xamp.xbias.nr)
+  let vnr = v(xdut.xamp.nr)
   if vnr < v(window_lo) | vnr > v(window_hi)
     echo "Error: bias out of its window, v(nr) = $&vnr V"
     quit

@@ -14,7 +14,7 @@ rmode0 m0src mode0 1k
 * Build the amplifier as in botbuf_amp
 xctrl mode1 mode0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 quiet quiet_n pd pd_n sink source
 + dac5 dac4 dac3 dac2 dac1 dac0 dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n vdd 0 botbuf_ctrl
-xbias vdd 0 vbp pd pd_n botbuf_bias
+xbias vdd 0 vbp pd pd_n nr ng sn botbuf_bias
 xdut vdd 0 vbp inp inn o1 out quiet quiet_n pd botbuf_ota
 xcc vdd 0 o1 out quiet quiet_n botbuf_ccomp
 xtrim vdd 0 vbp tap sink source dac5 dac4 dac3 dac2 dac1 dac0
@@ -31,7 +31,7 @@ bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
 .control
-save v(inp) v(inn) v(out) v(xbias.nr) v(vdd) v(window_lo) v(window_hi)
+save v(inp) v(inn) v(out) v(nr) v(vdd) v(window_lo) v(window_hi)
 
 * Read the supply for the quiet mode pin
 op
@@ -59,7 +59,7 @@ foreach q 0 1
     op
 
 * Check the bias
-    let vnr = v(xbias.nr)
+    let vnr = v(nr)
     if vnr < v(window_lo) | vnr > v(window_hi)
       echo "Error: bias out of its window, v(nr) = $&vnr V"
       quit

@@ -25,13 +25,13 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
-.save v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+.save v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 
 .control
 op
 
 * Check the bias before the sweep
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window, v(nr) = $&nr V"
 else

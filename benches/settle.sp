@@ -26,11 +26,11 @@ bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
 .control
-save v(insrc) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+save v(insrc) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 
 * Check the bias at the starting point
 op
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window, v(nr) = $&nr V"
   quit

@@ -25,13 +25,13 @@ bnrlo nrlo 0 v={nr_lo}
 bnrhi nrhi 0 v={nr_hi}
 
 .control
-save v(vdd) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.ng) v(xdut.xamp.xbias.sn) v(nrlo) v(nrhi)
+save v(vdd) v(xdut.xamp.nr) v(xdut.xamp.ng) v(xdut.xamp.sn) v(nrlo) v(nrhi)
 
 * Start with every node at 0 V, so the zero-current state is where the core begins
 tran 20n 60u uic
 
-let nr = v(xdut.xamp.xbias.nr)
-let injector_vgs = v(xdut.xamp.xbias.sn) - v(xdut.xamp.xbias.ng)
+let nr = v(xdut.xamp.nr)
+let injector_vgs = v(xdut.xamp.sn) - v(xdut.xamp.ng)
 let nr_lo = v(nrlo)
 let nr_hi = v(nrhi)
 let supply = v(vdd)

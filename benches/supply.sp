@@ -24,15 +24,15 @@ bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 btrim_code trim_code 0 v={trim}
 
-.save i(vdd) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi) v(trim_code)
+.save i(vdd) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi) v(trim_code)
 
 .control
 tran 10n 6u
-linearize i(vdd) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi) v(trim_code)
+linearize i(vdd) v(xdut.xamp.nr) v(window_lo) v(window_hi) v(trim_code)
 
 * Check the bias at the start of the window
 let start = 500
-let nr = v(xdut.xamp.xbias.nr)[start]
+let nr = v(xdut.xamp.nr)[start]
 if nr < v(window_lo)[start] | nr > v(window_hi)[start]
   echo "Error: bias out of its window at 5 us, v(nr) = $&nr V"
 else
@@ -49,9 +49,9 @@ else
       alter @etrim{$bit}[gain] = 0
     end
     tran 10n 6u
-    linearize i(vdd) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+    linearize i(vdd) v(xdut.xamp.nr) v(window_lo) v(window_hi)
     let start = 500
-    let nr = v(xdut.xamp.xbias.nr)[start]
+    let nr = v(xdut.xamp.nr)[start]
     if nr < v(window_lo)[start] | nr > v(window_hi)[start]
       echo "Error: bias out of its window at 5 us and code 0, v(nr) = $&nr V"
       quit

@@ -26,14 +26,14 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
-.save v(inp) v(out) v(vdd) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+.save v(inp) v(out) v(vdd) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 
 .control
 * Keep figures in shell variables, because every op starts a new plot
 
 * Read the untrimmed offset at 27 C
 op
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window at code 0, v(nr) = $&nr V"
   quit
@@ -59,7 +59,7 @@ set magnitude = 0
 foreach bit 5 4 3 2 1 0
   alter @etrim{$bit}[gain] = 1
   op
-  let nr = v(xdut.xamp.xbias.nr)
+  let nr = v(xdut.xamp.nr)
   if nr < v(window_lo) | nr > v(window_hi)
     echo "Error: bias out of its window with bit $bit set, v(nr) = $&nr V"
     quit
@@ -77,7 +77,7 @@ end
 
 * Read the code found
 op
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window at the code found, v(nr) = $&nr V"
   quit
@@ -96,7 +96,7 @@ if $magnitude < 63
     alter @etrim{$bit}[gain] = $level
   end
   op
-  let nr = v(xdut.xamp.xbias.nr)
+  let nr = v(xdut.xamp.nr)
   if nr < v(window_lo) | nr > v(window_hi)
     echo "Error: bias out of its window at the next code, v(nr) = $&nr V"
     quit
@@ -121,7 +121,7 @@ echo "code = $&code"
 
 * Read the residual at 27 C
 op
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window at the code kept, v(nr) = $&nr V"
   quit
@@ -132,7 +132,7 @@ echo "vos_mv = $&vos"
 * Read the residual in quiet mode
 alter vmode0 dc = $supply
 op
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 if nr < v(window_lo) | nr > v(window_hi)
   echo "Error: bias out of its window in quiet mode, v(nr) = $&nr V"
   quit
@@ -149,7 +149,7 @@ foreach temperature -40 85
   end
   option temp = $temperature
   op
-  let nr = v(xdut.xamp.xbias.nr)
+  let nr = v(xdut.xamp.nr)
   if nr < v(window_lo) | nr > v(window_hi)
     echo "Error: bias out of its window at $temperature C, v(nr) = $&nr V"
     quit
@@ -160,7 +160,7 @@ foreach temperature -40 85
     alter @etrim{$bit}[gain] = 0
   end
   op
-  let nr = v(xdut.xamp.xbias.nr)
+  let nr = v(xdut.xamp.nr)
   if nr < v(window_lo) | nr > v(window_hi)
     echo "Error: bias out of its window at $temperature C and code 0, v(nr) = $&nr V"
     quit
@@ -178,10 +178,10 @@ option temp = 27
 
 * Run the function sequence at the code kept
 tran 10n 47u 0 20n uic
-linearize v(inp) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+linearize v(inp) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 let input = v(inp)
 let output = v(out)
-let nr = v(xdut.xamp.xbias.nr)
+let nr = v(xdut.xamp.nr)
 let nr_lo = v(window_lo)
 let nr_hi = v(window_hi)
 set wr_singlescale

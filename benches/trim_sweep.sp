@@ -23,7 +23,7 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 bwindow_lo window_lo 0 v={nr_lo}
 bwindow_hi window_hi 0 v={nr_hi}
 
-.save v(inp) v(out) v(xdut.xamp.xbias.nr) v(window_lo) v(window_hi)
+.save v(inp) v(out) v(xdut.xamp.nr) v(window_lo) v(window_hi)
 
 .control
 echo "index sign magnitude code vos_mv" > trim_sweep.txt
@@ -58,7 +58,7 @@ while sign >= 0
     op
 
     * Check the bias after every solve
-    let nr = v(xdut.xamp.xbias.nr)
+    let nr = v(xdut.xamp.nr)
     if nr < v(window_lo) | nr > v(window_hi)
       let code = magnitude*(1 - 2*sign)
       echo "Error: bias out of its window at code $&code (sign $&sign), v(nr) = $&nr V"

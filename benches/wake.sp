@@ -42,7 +42,7 @@ btrim_code trim_code 0 v={trim}
 bramp_flag ramp_flag 0 v={ramp}
 
 .control
-save v(vdd) v(inp) v(out) i(vdd) v(xdut.xamp.xbias.nr) v(xdut.xamp.xbias.ng) v(xdut.xamp.xbias.sn)
+save v(vdd) v(inp) v(out) i(vdd) v(xdut.xamp.nr) v(xdut.xamp.ng) v(xdut.xamp.sn)
 + v(window_lo) v(window_hi) v(trim_code) v(ramp_flag)
 
 * Start from 0 V with a ramp, else from the running part's operating point
@@ -50,7 +50,7 @@ op
 if v(ramp_flag) > 0.5
   tran 5n 35u 0 5n uic
 else
-  let nr = v(xdut.xamp.xbias.nr)
+  let nr = v(xdut.xamp.nr)
   if nr < v(window_lo) | nr > v(window_hi)
     echo "Error: bias out of its window before power-down, v(nr) = $&nr V"
     quit
@@ -64,8 +64,8 @@ let supply = v(vdd)
 let input = v(inp)
 let output = v(out)
 let supply_current = -i(vdd)
-let nr = v(xdut.xamp.xbias.nr)
-let injector_vgs = v(xdut.xamp.xbias.sn) - v(xdut.xamp.xbias.ng)
+let nr = v(xdut.xamp.nr)
+let injector_vgs = v(xdut.xamp.sn) - v(xdut.xamp.ng)
 let nr_lo = v(window_lo)
 let nr_hi = v(window_hi)
 let trim_code = v(trim_code)

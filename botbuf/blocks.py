@@ -14,6 +14,7 @@ from botbuf import wave
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice/botbuf.spice"
+AMPLIFIER = ROOT / "spice/botbuf_amp.spice"
 BENCHES = ROOT / "benches"
 SETTLE_DECK = BENCHES / "settle.sp"
 BIAS_WINDOW = BENCHES / "bias_window.inc"
@@ -62,8 +63,9 @@ class Setting:
         return cls(*paths, float(os.environ["SIGNOFF_VDD"]))
 
 
-def subcircuit_body(name, path=TOP):
+def subcircuit_body(name, path=None):
     """The element lines of one subcircuit in a SPICE file, with vss taken to ground."""
+    path = path or (AMPLIFIER if name == "botbuf_amp" else TOP)
     text = Path(path).read_text()
     found = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", text)
     if not found:
@@ -139,7 +141,7 @@ def supplies(quiet, bias_check=True):
 
 
 BIAS_CHECK = [
-    "let nr = v(xbias.nr)",
+    "let nr = v(nr)",
     "if nr < v(window_lo) | nr > v(window_hi)",
     '  echo "Error: bias out of its window, v(nr) = $&nr V"',
     "  quit",
@@ -217,7 +219,7 @@ def admittance(setting, name, title, elements, ports, quiet, sweeps=()):
 
 def amplifier(setting, quiet, point):
     """The OTA with its decoder and wiring, every port held at the operating point: Y-parameters and stage transfers."""
-    elements = [line for line in subcircuit_body("botbuf_amp") if not re.match(r"(?i)(xcc|xbias|xtrim|cw_tap)\s", line)]
+    elements = [line for line in subcircuit_body("botbuf_amp") if not re.match(r"(?i)(xcc|xbias|xtrim)\s", line)]
     ports = [(node, point[f"{node}_v"]) for node in NODES]
     sweeps = [
         "* Sweep each stage's input across its range",

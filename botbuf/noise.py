@@ -13,7 +13,9 @@ GRID_TOLERANCE = 1e-6
 SUM_TOLERANCE = 0.02
 SILENT_DIVIDER_NV = 5.0
 PARTS = ("mirror", "pair", "divider", "trim")
-OTA, DIVIDER, TRIM = "botbuf_ota", "botbuf_fb", "botbuf_trim"
+OTA, DIVIDER, TRIM, AMPLIFIER = "botbuf_ota", "botbuf_fb", "botbuf_trim", "botbuf_amp"
+BLOCK_NET = re.compile(r"(x[a-z]+)_\w")
+UNNAMED_NET = re.compile(r"net_\d")
 
 
 def read_spectrum(path):
@@ -75,7 +77,7 @@ class Netlist:
     """The subcircuits and top-level instances of the decks that a run used."""
 
     def __init__(self, paths):
-        self.cells, self.top = {}, {}
+        self.cells, self.top, self.flat = {}, {}, {}
         for path in paths:
             try:
                 text = Path(path).read_text()
@@ -112,6 +114,12 @@ class Netlist:
                 instances = self.top if cell is None else self.cells[cell]
                 instances[fields[0]] = (nets[:-1], nets[-1])
 
+    def blocks(self, cell):
+        """flat_blocks of one subcircuit, worked out once."""
+        if cell not in self.flat:
+            self.flat[cell] = flat_blocks(self.cells[cell])
+        return self.flat[cell]
+
     def device(self, path):
         """The device that a hierarchical name reaches: (cells from the top, instance, nets, model).
 
@@ -138,23 +146,59 @@ def device_path(name):
     return path.split(".")
 
 
+def flat_blocks(instances):
+    """The block that each device of a flat extraction came from, such as xtrim, by the names of its nets.
+
+    The extraction names a block's inner nets after their schematic path (xtrim_pg). A device that
+    touches only ports and nets that the extraction left unnamed takes the block of the devices that
+    share an unnamed net with it. A device that touches only ports belongs to no block.
+    """
+    block, net_block = {}, {}
+    changed = True
+    while changed:
+        changed = False
+        for name, (nets, _) in instances.items():
+            if name in block:
+                continue
+            found = {match[1] for net in nets if (match := BLOCK_NET.match(net))}
+            found |= {net_block[net] for net in nets if net in net_block}
+            if len(found) != 1:
+                continue
+            block[name] = found.pop()
+            for net in nets:
+                if UNNAMED_NET.match(net):
+                    net_block.setdefault(net, block[name])
+            changed = True
+    return block
+
+
 def part(netlist, name):
     """The part that a device's noise vector belongs to: mirror, pair, divider, trim or other.
 
     The OTA's transistors are known by their nets, because extraction renumbers them and splits
     them into fingers. Extraction may list a finger's source first, so the pair's tail is looked for
-    on either diffusion terminal.
+    on either diffusion terminal. In the amplifier's flat extraction the OTA's inner nets carry the
+    prefix xota_, and the trim DAC's devices are found by flat_blocks.
     """
-    cells, _, nets, model = netlist.device(device_path(name))
+    cells, instance, nets, model = netlist.device(device_path(name))
     if TRIM in cells:
         return "trim"
     if DIVIDER in cells:
         return "divider"
-    if cells and cells[-1] == OTA and model and len(nets) == 4:
+    prefix = None
+    if cells and cells[-1] == OTA:
+        prefix = ""
+    elif cells and cells[-1] == AMPLIFIER and model:
+        block = netlist.blocks(AMPLIFIER).get(instance)
+        if block == "xtrim":
+            return "trim"
+        if block == "xota":
+            prefix = "xota_"
+    if prefix is not None and model and len(nets) == 4:
         drain, gate, source, _ = nets
-        if "nfet" in model and gate == "d1":
+        if "nfet" in model and gate == prefix + "d1":
             return "mirror"
-        if "pfet" in model and gate in ("inp", "inn") and "tail" in (drain, source):
+        if "pfet" in model and gate in ("inp", "inn") and prefix + "tail" in (drain, source):
             return "pair"
     return "other"
 

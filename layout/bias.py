@@ -3,7 +3,7 @@
 from devices import boundary, box, bus, cuts, label, mim_unit, mos_row, poly_resistor, tap_ring, via_stack, wire
 
 # Source resistor body, as xr in the schematic
-RESISTOR_LENGTH = 19.8
+RESISTOR_LENGTH = 21.6
 
 RING = 0.47
 
@@ -12,9 +12,13 @@ TRUNKS = {"sn": 1.2, "ng": 1.9, "vbp": 2.6, "nr": 3.3}
 
 # Set the outline and the n-well
 WIDTH = 47.45
-HEIGHT = 33.51
-WELL = (4.0, 23.0, 38.45, 32.32)
-WELL_RING = (4.25, 23.25, 38.2, 32.07)
+HEIGHT = 37.51
+WELL = (4.0, 23.0, 38.45, 36.32)
+WELL_RING = (4.25, 23.25, 38.2, 36.07)
+
+# Pin pads on the left edge
+LEFT_PINS = {"nr": 5.0, "ng": 7.0, "sn": 9.0, "vbp": 14.5, "vss": 17.0, "pd": 19.5, "pd_n": 29.6, "vdd": 33.2}
+PAD = 0.6
 
 
 class Router:
@@ -139,12 +143,12 @@ def draw(layout):
         router.add(net, mirror_buses[net], x)
     bus(cell, pd_n_y, WELL[0], vbp_pull.gate_x[0] + 0.16)
 
-    # Draw the PMOS mirror as D A B B A D, two 4/1 fingers a device
-    # The ends are M3's drains, so the dummies sit on vbp with every gate and share the poly bar.
-    mirror_gates = {"vbp": 31.2}
-    gates = ["vbp"] * 6
-    diffusions = ["vbp", "vbp", "vdd", "ng", "vdd", "vbp", "vbp"]
-    mirror = mos_row(cell, vbp_pull.right + 0.27, 26.0, "pfet", 4, 1, gates, diffusions, mirror_buses, mirror_gates, lvt=True)
+    # Draw the PMOS mirror as D A B D, one 8/1 finger a device like the load units
+    # Each dummy shares a drain and has both sides on it, so LVS drops it.
+    mirror_gates = {"vbp": 35.2}
+    gates = ["vbp"] * 4
+    diffusions = ["vbp", "vbp", "vdd", "ng", "ng"]
+    mirror = mos_row(cell, vbp_pull.right + 0.27, 26.0, "pfet", 8, 1, gates, diffusions, mirror_buses, mirror_gates, lvt=True)
     router.add_row(mirror, diffusions, gates, mirror_buses, mirror_gates)
 
     # Join the implant across the 0.27 um gap, which would leave it under its 0.38 um spacing
@@ -193,14 +197,27 @@ def draw(layout):
     tap_ring(cell, 0, 0, WIDTH, HEIGHT, "p")
     boundary(cell, 0, 0, WIDTH, HEIGHT)
 
-    # Label ports and inner nets
-    label(cell, "met1", "vss", RING / 2, HEIGHT / 2)
-    label(cell, "met1", "vdd", WELL_RING[0] + RING / 2, 28.0)
+    # Bring the ports out to pads on the left edge
+    for net, y in LEFT_PINS.items():
+        if net == "vss":
+            via_stack(cell, RING / 2, y, "met1", "met2")
+            box(cell, "met2", 0, y - PAD / 2, RING / 2 + 0.3, y + PAD / 2)
+            continue
+        if net == "pd_n":
+            box(cell, "met2", 0, y - PAD / 2, WELL[0] + 0.2, y + PAD / 2)
+            continue
+        x = {"vdd": WELL_RING[0] + RING / 2, "pd": pd_x}.get(net) or TRUNKS[net]
+        via_stack(cell, x, y, "met1", "met2")
+        box(cell, "met2", 0, y - PAD / 2, x, y + PAD / 2)
+        label(cell, "met2", net, PAD / 2, y)
+    label(cell, "met2", "vss", PAD / 2, LEFT_PINS["vss"])
+    label(cell, "met2", "pd_n", PAD / 2, LEFT_PINS["pd_n"])
+
+    # Label inner nets
     for net, x in TRUNKS.items():
         low, high = spans[net]
-        label(cell, "met1", net, x, (low + high) / 2)
+        if net not in LEFT_PINS:
+            label(cell, "met1", net, x, (low + high) / 2)
     label(cell, "met1", "s1", jog_x, (first_buses["s1"] + second_buses["s1"]) / 2)
     label(cell, "met1", "s0", (first.right + cut.left) / 2, (cut.bottom + cut.top) / 2)
-    label(cell, "met1", "pd", pd_x, 14.0)
-    label(cell, "met2", "pd_n", WELL[0] + 0.2, pd_n_y)
     return cell

@@ -11,7 +11,7 @@ import klayout.db as db
 
 import devices
 
-BLOCKS = {"botbuf_ota": "ota", "botbuf_ccomp": "ccomp", "botbuf_bias": "bias"}
+BLOCKS = {"botbuf_ota": "ota", "botbuf_ccomp": "ccomp", "botbuf_bias": "bias", "botbuf_fb": "fb", "botbuf_trim": "trim"}
 
 
 def main():

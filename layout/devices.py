@@ -200,6 +200,32 @@ def mos_row(cell, x, y, kind, w, l, gates, diffusions, buses, gate_buses, lvt=Fa
     return MosRow(x, y, x + length, top, sd_x, gate_x, gate_y, pad_top)
 
 
+class Buses:
+    """Horizontal met2 segments, one per net and track, grown to every column and trunk that lands on them."""
+
+    def __init__(self, width=0.32, space=0.4):
+        self.segments = {}
+        self.width, self.space = width, space
+
+    def add(self, net, y, x, width=None):
+        width = width or self.width
+        left, right, old = self.segments.get((net, y), (x, x, width))
+        self.segments[(net, y)] = (min(left, x), max(right, x), max(old, width))
+
+    def draw(self, cell):
+        by_track = {}
+        for (net, y), (left, right, width) in self.segments.items():
+            bus(cell, y, left - 0.16, right + 0.16, width=width)
+            by_track.setdefault(y, []).append((left, right, net))
+
+        # Check segments sharing a track
+        for y, spans in by_track.items():
+            spans.sort()
+            for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
+                if left - right < 0.32 + self.space:
+                    raise ValueError(f"buses {net} and {other} at y = {y} are too close")
+
+
 def bus(cell, y, left, right, metal="met2", width=0.32):
     """Draw a horizontal bus."""
     box(cell, metal, left, y - width / 2, right, y + width / 2)

@@ -1,6 +1,6 @@
 """Botbuf OTA layout."""
 
-from devices import CONTACT, CONTACT_PITCH, box, boundary, bus, cuts, label, mos_row, snap, tap_ring, via_stack, wire
+from devices import CONTACT, CONTACT_PITCH, Buses, box, boundary, bus, cuts, label, mos_row, snap, tap_ring, via_stack, wire
 
 # Finger width, length and count per device
 SIZES = {
@@ -32,30 +32,6 @@ BUS_SPACE = 0.4
 ROW_GAP = 2.0
 NMOS_GAP = 0.75
 RING = 0.47
-
-
-class Buses:
-    """Horizontal met2 segments, one per net and track, grown to every column and trunk that lands on them."""
-
-    def __init__(self):
-        self.segments = {}
-
-    def add(self, net, y, x, width):
-        left, right, old = self.segments.get((net, y), (x, x, width))
-        self.segments[(net, y)] = (min(left, x), max(right, x), max(old, width))
-
-    def draw(self, cell):
-        by_track = {}
-        for (net, y), (left, right, width) in self.segments.items():
-            bus(cell, y, left - 0.16, right + 0.16, width=width)
-            by_track.setdefault(y, []).append((left, right, net))
-
-        # Check segments sharing a track
-        for y, spans in by_track.items():
-            spans.sort()
-            for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
-                if left - right < 0.32 + BUS_SPACE:
-                    raise ValueError(f"buses {net} and {other} at y = {y} are too close")
 
 
 def tap_bar(cell, left, bottom, right, top, kind, inset):
@@ -356,15 +332,36 @@ def draw(layout):
             via_stack(cell, x, y, "met2", "met3", width=width - 0.17, height=bus_width - 0.17)
     buses.draw(cell)
 
-    # Label the ports
-    label(cell, "met2", "vdd", ring_left + RING / 2, upper_bus["vdd"])
-    label(cell, "met2", "vss", RING / 2, first["lower"]["vss"])
-    label(cell, "met2", "vbp", unit.gate_x[0], unit_gate_bus["vbp"])
-    label(cell, "met2", "inn", pair.gate_x[1], pair_gate_bus["inn"])
-    label(cell, "met2", "inp", pair.gate_x[3], pair_gate_bus["inp"])
-    label(cell, "met2", "o1", stage.gate_x[1], stage_gate_bus["o1"])
+    # Bring the ports out to the edges
+    # inn leaves on its own bus to the left edge, inp on met3 to the top edge, and the bias, mode and supply nets
+    # on met3 to the bottom edge, clear of the trunks. o1 and out stay on their trunks, where the amplifier's
+    # wiring lands on met4.
+    bus(cell, pair_gate_bus["inn"], 0, pair.gate_x[1] + 0.16, width=GATE_BUS)
+    label(cell, "met2", "inn", 0.3, pair_gate_bus["inn"])
+    stubs = [
+        ("inp", pair.gate_x[3], pair_gate_bus["inp"], top),
+        ("vbp", unit.gate_x[-1], unit_gate_bus["vbp"], 0),
+        ("quiet", switch.gate_x[0], switch_gate_bus["quiet"], 0),
+        ("quiet_n", trunks[-1][1], shunt_gate_bus["quiet_n"], 0),
+        ("pd", pull.gate_x[0], pd_bus["pd"], 0),
+        ("vdd", ring_right - RING / 2, upper_bus["vdd"], 0),
+    ]
+    trunk_x = [x for _, x, _ in trunks]
+    for net, x, y, edge in stubs:
+        if net != "quiet_n" and min(abs(x - other) for other in trunk_x) < 1.5:
+            raise ValueError(f"the {net} stub at x = {x} runs too close to a trunk")
+        via_stack(cell, x, y, "met2", "met3")
+        wire(cell, "met3", [(x, y), (x, edge - 0.15 if edge else 0.15)])
+        box(cell, "met3", x - 0.3, edge - 0.6 if edge else 0, x + 0.3, edge + 0.6 if not edge else edge)
+        label(cell, "met3", net, x, edge - 0.3 if edge else 0.3)
+
+    # Tie a vss pad on the bottom edge to the ring
+    vss_x = snap(x_mirror + 2.0)
+    via_stack(cell, vss_x, RING / 2, "met1", "met2")
+    box(cell, "met2", vss_x - 0.3, 0, vss_x + 0.3, 0.6)
+    label(cell, "met2", "vss", vss_x, 0.3)
+
+    # Label the trunks where the wiring lands
+    label(cell, "met3", "o1", trunks[1][1], (upper_bus["o1"] + second["lower"]["o1"]) / 2)
     label(cell, "met3", "out", trunks[3][1], (upper_bus["out"] + second["lower"]["out"]) / 2)
-    label(cell, "met2", "quiet", switch.gate_x[0], switch_gate_bus["quiet"])
-    label(cell, "met2", "quiet_n", shunt.gate_x[0], shunt_gate_bus["quiet_n"])
-    label(cell, "met2", "pd", pull.gate_x[0], pd_bus["pd"])
     return cell

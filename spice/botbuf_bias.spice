@@ -1,16 +1,15 @@
 * Botbuf bias reference
 
-.subckt botbuf_bias vdd vss vbp pd pd_n
+.subckt botbuf_bias vdd vss vbp pd pd_n nr ng sn
 
 * PMOS mirror
-* Each side is two 4/1 fingers, drawn A B B A between dummies and written here finger
-* by finger, so that the schematic bins them as the layout does. The loads on vbp are
-* 8 um fingers, in the next model bin, and copy about 0.9 times the mirror's current,
-* so xr is cut to put 10 uA in a load unit at tt.
-xm3a vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xm4b ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+* One 8/1 finger a side, drawn D A B D, the same finger as every load unit on vbp, so a
+* load unit copies the core's current at every corner. nr, ng and sn are ports only so
+* that the benches can read the bias window and the start-up state at the amplifier's
+* level, where the layout labels them.
+xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xm4 ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xm4d ng vbp ng vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ end dummy on xm4's drain
 
 * NMOS pair, K = 4
 * W/L = 4 puts the pair near weak inversion, so the current tracks 1/R and moves
@@ -25,9 +24,8 @@ xm2c vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=
 xm2d vbp ng nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=4.64 pd=16.29 ps=32.58
 
 * Source resistor
-* 6.5 kohm at tt sets 11.5 uA in the core with v(nr) = 75 mV, so an 8 um load unit
-* copies 10 uA
-xr nr vss vss sky130_fd_pr__res_high_po w=1 l=19.8
+* Sets 10 uA in the core at tt, which an 8/1 load unit copies
+xr nr vss vss sky130_fd_pr__res_high_po w=1 l=21.6
 
 * Start-up
 * The pull-up is two long lvt devices in series with their gates on vss, under 1 uA at

@@ -27,8 +27,4 @@ xrb4 rb3 vss vss sky130_fd_pr__res_high_po w=2 l=29.565
 * leads by about 5 deg near crossover instead of lagging. The met3 bottom plate (c1)
 * faces out, the driven node.
 xcf inn out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* Wiring
-cw_out out vss 10f
-cw_inn inn vss 8f
 .ends botbuf_fb

@@ -304,9 +304,4 @@ xrso3 so2 so3 vss sky130_fd_pr__res_high_po w=1 l=67
 xrso4 so3 so4 vss sky130_fd_pr__res_high_po w=1 l=67
 xrso5 so4 vss vss sky130_fd_pr__res_high_po w=1 l=67
 
-* Estimated wiring
-cw_pg pg vss 50f $ gate line across the unit array
-cw_g5 g5 vss 20f $ drains of 32 units
-cw_bus bus vss 10f
-
 .ends botbuf_trim

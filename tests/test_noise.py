@@ -73,6 +73,32 @@ def test_schematic_names_are_known_too(tmp_path):
     assert noise.part(schematic, "onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt") == "mirror"
 
 
+@pytest.mark.parametrize("instance, part", [
+    ("x0.msky130_fd_pr__pfet_01v8_lvt", "pair"),
+    ("x1.msky130_fd_pr__pfet_01v8_lvt", "pair"),
+    ("x2.msky130_fd_pr__pfet_01v8_lvt", "pair"),
+    ("x3.msky130_fd_pr__nfet_01v8_lvt", "mirror"),
+    ("x11.msky130_fd_pr__nfet_01v8_lvt", "mirror"),
+    ("x4.msky130_fd_pr__pfet_01v8_lvt", "other"),
+    ("x5.msky130_fd_pr__pfet_01v8", "trim"),
+    ("x6.rbody", "trim"),
+    ("x7.rbody", "trim"),
+    ("x8.rhead", "trim"),
+    ("x9.rbody", "other"),
+    ("x10.msky130_fd_pr__pfet_01v8_lvt", "other"),
+])
+def test_flat_amplifier_devices_are_known_by_their_nets(tmp_path, instance, part):
+    (tmp_path / "run.sp").write_text(
+        ".subckt botbuf vdd vss inp out pd pd_n\n"
+        "xamp vdd vss inp inn tap out pd pd_n botbuf_amp\n"
+        "xfb out inn tap vss botbuf_fb\n"
+        ".ends botbuf\n"
+        "xdut vdd 0 inp out pd pd_n botbuf\n")
+    flat = noise.Netlist([CASES / "noise_amp_flat.spice", CASES / "noise_cells.spice", tmp_path / "run.sp"])
+    prefix = "onoise_r" if ".rb" in instance or ".rh" in instance else "onoise.m"
+    assert noise.part(flat, f"{prefix}.xdut.xamp.{instance}") == part
+
+
 def test_components_are_left_out():
     whole = noise.whole_noise(noise.read_raw(CASES / "noise_parts.raw"))
     assert len(whole) == 16

@@ -14,13 +14,36 @@ export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Plain static logic only
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate* \
+    sky130_fd_sc_hd__dlymetal* sky130_fd_sc_hd__clkbuf* sky130_fd_sc_hd__clkinv*
+
+# The pins are static and each input drives two gates at most, so port buffers would only
+# add devices.
+export DONT_BUFFER_PORTS = 1
+
+# Keep the buffers that synthesis put on the outputs copied from an input, so that no output
+# pin shares a net with an input pin. Timing-driven placement would remove them.
+export GPL_TIMING_DRIVEN = 0
+
 # Fixed floorplan
-# The core is the smallest that holds one VDD and VSS strap pair of the stock grid on met4 and
-# met5 (63 sites by 11 rows). The 25 port buffers then fill about a third of it, so the
-# placement density is raised above that.
-export DIE_AREA  = 0 0 34.5 35.4
-export CORE_AREA = 2.76 2.72 31.74 32.64
-export PLACE_DENSITY = 0.6
+# The die height is set by the 16 outputs on the right edge at three met3 tracks apart, with
+# room at both corners to keep them 1.5 um from the bottom and top pins. The width is set by
+# the nine inputs on the bottom edge at four met2 tracks apart.
+# The 18 cells then fill a quarter of the rows, just under the target density.
+export DIE_AREA  = 0 0 17.48 34.68
+export CORE_AREA = 0.92 2.72 16.56 32.64
+export PLACE_DENSITY = 0.35
+
+# Own grid and pins, nothing above met3
+export PDN_TCL       = $(BOTBUF_ROOT)/flow/botbuf_ctrl/pdn.tcl
+export POST_PDN_TCL  = $(BOTBUF_ROOT)/flow/botbuf_ctrl/power_pins.tcl
+export FOOTPRINT_TCL = $(BOTBUF_ROOT)/flow/botbuf_ctrl/pins.tcl
+export PRE_FINAL_REPORT_TCL = $(BOTBUF_ROOT)/flow/botbuf_ctrl/pin_metal.tcl
+export MAX_ROUTING_LAYER     = met3
+export MIN_CLK_ROUTING_LAYER = met2
+export PWR_NETS_VOLTAGES = vdd 1.8
+export GND_NETS_VOLTAGES = vss 0.0
 
 # Skip the repair after the clock tree, as there is no clock tree
 export SKIP_CTS_REPAIR_TIMING = 1
