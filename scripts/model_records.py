@@ -35,15 +35,23 @@ def fit(corner):
     return [model.from_json(json.loads(path.read_text())) for path in files]
 
 
+def source_tree():
+    """The commit that the run used, with a mark when the tree held changes beside it."""
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return described.stdout.strip() or "an unknown tree"
+
+
 def main():
+    tree = source_tree()
     with ThreadPoolExecutor(max_workers=3) as pool:
         fitted = dict(zip(CORNERS, pool.map(fit, CORNERS)))
 
     lines = [
         "Botbuf model records, written by scripts/model_records.py (make records).",
-        "Each corner's parameters come from the model bench's block runs of the extracted core",
-        "(signoff sim signoff/botbuf.toml model --corner C). Every figure below is the model's; none",
-        "is a transistor run. Rise and fall are the 0.25 V input step of the settling row in fast mode.",
+        f"Run on commit {tree}. Each corner's parameters come from the model bench's block runs of",
+        "the extracted blocks (signoff sim signoff/botbuf.toml model --corner C). Every figure below",
+        "is the model's; none is a transistor run. Rise and fall are the 0.25 V input step of the",
+        "settling row in fast mode.",
         "",
         "0.1% settling time in ns against the sample capacitor",
         "",
