@@ -8,7 +8,7 @@ rsupply vsupply vdd 1
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 rpd_n vdd pd_n 1k
-xbias vdd 0 vbp pd pd_n botbuf_bias
+xbias vdd 0 vbp pd pd_n nr ng sn botbuf_bias
 
 * Code +63 (sink) until 60 us, then -63 (source), each pin through 1 kohm with 10 ns edges
 * Every magnitude bit stays set, so only the sign pins move.

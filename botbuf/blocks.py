@@ -83,6 +83,54 @@ def subcircuit_body(name, path=None):
     return [re.sub(r"(?<=\s)vss(?=\s|$)", "0", line) for line in lines]
 
 
+CAPACITOR = re.compile(r"(?i)^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(meg|[fpnumak])?\b")
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "a": 1e-18}
+WIRED_NETS = ("inp", "inn", "o1", "out", "vbp", "tap", "quiet", "quiet_n", "pd", "pd_n")
+
+
+def net_capacitance(lines):
+    """Capacitance in F that a subcircuit's capacitors put on each net, each capacitor counted at both ends."""
+    total = {}
+    for line in lines:
+        found = CAPACITOR.match(line)
+        if found:
+            value = float(found[3]) * SCALE[found[4].lower() if found[4] else None]
+            for net in (found[1], found[2]):
+                total[net.lower()] = total.get(net.lower(), 0.0) + value
+    return total
+
+
+def wiring(setting):
+    """Capacitance that the amplifier's own wiring adds on each of its nets, from the netlist that the run uses.
+
+    The model's block runs take the blocks one at a time, so they would leave out the wires between
+    them. The wiring is the capacitance on a net in the amplifier's extraction less what the blocks'
+    own extractions hold on the ports that the net joins. With the amplifier as a schematic there is
+    no wiring to add.
+    """
+    amplifier = subcircuit_body("botbuf_amp", setting.netlist)
+    if any(line.lower().startswith("x") and "botbuf_" in line.lower() for line in amplifier):
+        return {}
+    total = net_capacitance(amplifier)
+    for line in subcircuit_body("botbuf_amp"):
+        fields = [field for field in line.split() if "=" not in field]
+        block = fields[-1]
+        ports = re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$", setting.netlist.read_text())
+        if not ports:
+            raise BlockError(f"{setting.netlist} holds no subcircuit {block}")
+        own = net_capacitance(subcircuit_body(block, setting.netlist))
+        for port, net in zip(ports[1].lower().split(), fields[1:-1]):
+            if net in total:
+                total[net] -= own.get(port, 0.0)
+    return {net: total[net] for net in WIRED_NETS if total.get(net, 0.0) > 0}
+
+
+def wiring_lines(setting, nets):
+    """Capacitors that stand for the amplifier's wiring on the named nets."""
+    found = wiring(setting)
+    return [f"cwire_{net} {net} 0 {found[net]:.4g}" for net in nets if net in found]
+
+
 def run(setting, name, title, body):
     """Run one deck in the run folder and return what ngspice printed."""
     deck = setting.folder / f"{name}.sp"
@@ -220,6 +268,7 @@ def admittance(setting, name, title, elements, ports, quiet, sweeps=()):
 def amplifier(setting, quiet, point):
     """The OTA with its decoder and wiring, every port held at the operating point: Y-parameters and stage transfers."""
     elements = [line for line in subcircuit_body("botbuf_amp") if not re.match(r"(?i)(xcc|xbias|xtrim)\s", line)]
+    elements += wiring_lines(setting, [net for net in WIRED_NETS if net not in ("inn", "tap", "pd_n")])
     ports = [(node, point[f"{node}_v"]) for node in NODES]
     sweeps = [
         "* Sweep each stage's input across its range",
@@ -266,7 +315,8 @@ def bank(setting, quiet, point):
 
 
 def divider(setting, quiet, point):
-    elements = [line for line in subcircuit_body("botbuf") if re.match(r"(?i)(xfb|c)", line)]
+    elements = [line for line in subcircuit_body("botbuf") if re.match(r"(?i)xfb\s", line)]
+    elements += wiring_lines(setting, ["inn"])
     return admittance(setting, "divider", "Botbuf model: feedback divider", elements, [("out", point["out_v"]), ("inn", point["inn_v"])], quiet)
 
 

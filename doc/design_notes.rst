@@ -483,16 +483,19 @@ Power grid on a small die
 -------------------------
 
 On a 40 x 40 um die the stock sky130hd power grid stopped with PDN-0185, because no met5 strap
-fitted at its 27.2 um pitch. The mode decoder's die was then 60 x 60 um. When the decoder took
-the trim pins, a 40 x 40 um die failed the same way: the stock grid needs a core of at least
-about 28.7 x 28.8 um for one VDD and VSS strap pair on met4 and met5. The core is now exactly
-that (63 sites by 11 rows) on a 34.5 x 35.4 um die.
+fitted at its 27.2 um pitch, and the first decoders sat on 60 x 60 um and then 34.5 x 35.4 um
+dies sized for one strap pair on met4 and met5. The decoder now has a power grid script of its
+own, met1 rails and one met2 strap pair, so nothing lands on met4 or met5 beside the MIM
+blocks. The die (17.48 x 34.68 um) is set by the pins: sixteen outputs three met3 tracks apart
+on the right edge and nine inputs four met2 tracks apart on the bottom edge.
 
 Placement density with 25 pins
 ------------------------------
 
-On that core the flow's port buffers and the decoder's cells fill about 34% of the rows, above
-the old target density of 0.3, and placement stopped. The target density is 0.6.
+On the 34.5 x 35.4 um core the stock flow's port buffers and the decoder's cells filled about
+34% of the rows, above the old target density of 0.3, and placement stopped. The target
+density was raised to 0.6. The flow now keeps port buffers out, and the eighteen cells fill
+about a quarter of the present rows.
 
 Testbench reference off by two bits
 -----------------------------------
@@ -720,3 +723,86 @@ out = 0.6 V peaks sharply in o1 - d1 (62 to 78 dB between -6 and -14 mV on the s
 a later change to M6 or to the mirror must be checked there. The sections "Open-loop gain at
 the fs crossing at 85 C" and "Offset budget" above give the sizes of their time (each M6 half
 200/0.5, a 96/2 pair).
+
+Whole buffer drawn
+------------------
+
+The notes below come from DRC and LVS in ``signoff run`` of each block's configuration and of
+``signoff/botbuf_macro.toml``, run while the blocks and the top level were drawn.
+
+Bias mirror dummy on a drain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The repaired mirror is drawn D A B D in 8/1 fingers. The left dummy has gate and both sides
+on vbp and LVS drops it, but the right one shares xm4's drain and has both sides on ng with
+its gate on vbp, so netgen kept it and counted five devices against four. The schematic now
+holds it as xm4d, an end dummy on ng.
+
+Divider implants between the bars
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each divider bar carried its own npc and psdm enclosure, which left gaps of 0.21 and 0.18 um
+between bars 0.4 um apart (npc.2, psdm.1), and the bar array's psdm ended 0.37 um from the
+guard ring's. One npc and one psdm box now cover the array and reach into the ring's implant.
+Two paths drawn to the outline stuck out by half their width, so they end half a width inside.
+
+Folded bank with its Cc1 gone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cc1_one_unit fault moves two Cc1 units of the folded bank to Cc2, and its rz rail then had
+no unit to reach, so ``make layout`` stopped and left the unfaulted GDS in place. ccomp.py now
+skips a rail that no unit reaches, and the faulted bank reads 28.5 degrees of fast-mode phase
+margin at ff_hot.
+
+Trim DAC contacts and tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap column and the tap bar under the DAC's feed row overlapped, so their contact arrays
+merged into one that was not rectangular (licon.1), and the bar now starts where the column
+ends. The riser from the sink mirror's source node to its first degeneration bar sat
+0.085 um from a mirror source column (m1.2) and moved 0.35 um left. ``via_stack``'s 0.37 um
+met2 landing at a trunk came within 0.115 um of the next track, 0.46 um away, in 63 places
+(m2.2), so trim.py lands its via2 with its own pad, no taller than the 0.32 um track.
+
+Trim fault on the schematic only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim_sign_swapped fault swapped the sign steering in the schematic alone. Once the rows
+ran the drawn DAC, the fault could no longer reach them. The patch now swaps the same gates in
+trim.py and in the schematic, and the fault rebuilds the layout.
+
+Decoder pins and buffers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow sources the pin script inside a procedure, so its plain variables were local and the
+floorplan stopped with ``can't read "width"``; the die size is now kept in global variables.
+Timing-driven global placement removed the buffers that synthesis puts on outputs that copy an
+input, so dac0 to dac5, quiet and source came out as ``assign`` statements sharing a net with
+an input pin. Placement is no longer timing-driven, and ``DONT_BUFFER_PORTS`` with the delay
+and clock buffers in ``DONT_USE_CELLS`` keeps the stock flow's port buffers out.
+
+Decoder input pins on nothing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS of the decoder found four inputs (mode0, trim6, trim5, trim0) floating. The router reached
+those pins from the side, at their inner edge, and the routed GDS held the pin boxes only on
+datatype 16, which the extraction does not read as metal, so the labels at the pins' centres
+sat on nothing. A script run before the final report draws each signal pin's box as wiring of
+its net. The first die also put trim0 and pd_n 0.83 um apart at a corner, and the right-hand
+pins now start 3.06 um up.
+
+Channel trunks across the decoder's met3 pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoder's outputs are met3 pins, and the top-level channel takes each down to met2 just
+outside the decoder. The first channel put its met3 trunks 0.5 um from the decoder's edge,
+across those vias, and LVS of the amplifier found four of the dac*_n lines joined into one net.
+DRC passed, because the shapes merged. The channel now keeps its trunks 1.3 um from a side
+that has met3 pins.
+
+Notches between channel vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 0.3 um met2 branch between two via landings of 0.37 um, 0.03 um apart, left notches that
+KLayout and Magic flagged as m2.2. Branches are now as wide as the via landings (0.37 um on
+met2, 0.5 um on met4), and trunks 0.5 um.

@@ -238,10 +238,12 @@ moved the DAC from the first stage to the divider.
    * - T4
      - The stock flow's netlist of the decoder holds port buffers and cells that Yosys alone
        never wrote, has no power pins, and its die straps met4 and met5 over the MIM layer.
-     - Not built yet. The decoder's rows simulate the netlist that Yosys writes, and the
-       flow judges its own routed layout. The routed netlist with power pins is part of the
-       whole buffer drawn as one macro.
-     - rows logic_bench and flow_*; the macro's LVS, when it is drawn
+     - The flow runs with its own power grid (met1 rails, one met2 strap pair) on a 17.48 x
+       34.68 um die, and keeps port buffers out. One netlist is written from the routed
+       database with power pins and converted to ``spice/botbuf_ctrl.spice``, which every row
+       simulates and LVS matches. The build runs the flow and the converter before signoff.
+     - rows logic_bench and flow_*; row ctrl_levels and LVS of ``botbuf_ctrl``, of the
+       amplifier and of the macro; the regeneration check at the end of ``.ci/run``
    * - T5
      - A search that treats the sign as a magnitude bit keeps it at magnitude 0, where it
        injects nothing, and half the samples end at full scale on the wrong side.
@@ -250,8 +252,11 @@ moved the DAC from the first stage to the divider.
      - row trim_residual; fault trim_sign_swapped (every sample ends at 6.6 to 8.4 mV)
    * - T6
      - A compensation bank folded with dummies on every side takes about 17,000 um2.
-     - Not built yet. The bank is still the drawn row of eleven units.
-     - the drawn bank's area, when the macro is drawn
+     - A 3 by 4 array of the nine units and three dummies, Cc1 and Cc2 on one centroid, with
+       Rz and the switches in a column beside it: 108.23 x 73.38 um, 7941.7 um2, against
+       7454.9 um2 for the single row.
+     - rows cc_fast and cc_quiet, phase_margin_fast; faults cc1_one_unit and
+       bank_unit_on_wrong_rail on the folded bank
    * - T7
      - A DAC on d1 or o1 runs the pair at currents that differ by the trim current, so the
        tail's and the pair's output conductances turn the input common mode into a
@@ -349,3 +354,60 @@ by hand, with no simulation.
        "Quiet-mode noise").
      - row noise at every corner; open_loop_gain at the fs_hot crossing; phase_margin_quiet;
        mode_change_to_quiet and mode_change_to_fast
+
+Review of the whole buffer drawn
+--------------------------------
+
+The plan to draw the divider, the trim DAC, the decoder and the wiring, and to extract the
+amplifier as one cell, was reviewed by reading the plan, the benches and the drawn core, with
+no simulation. The plan's review calls the first three cases M1 to M3, and they are listed
+here as L1 to L3 because M1 to M4 above are the model's. L4 and L5 are the repairs that the
+reviews of the drawn core asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Case
+     - Repair
+     - Covered by
+   * - L1
+     - The amplifier extracted as one cell flattens and renames its blocks' nets, so the
+       benches that read the bias window on ``xdut.xamp.xbias.nr`` would find no such vector
+       and every row would fail. ``botbuf_amp`` lived in ``spice/botbuf.spice``.
+     - ``botbuf_amp`` is a listed cell in ``spice/botbuf_amp.spice``. The bias block brings
+       nr, ng and sn out as ports, the amplifier's layout labels them, and the benches read
+       ``xdut.xamp.nr`` in the schematic and in the extraction alike. The noise breakdown
+       finds the OTA's and the DAC's devices in the flat extraction by their nets
+       (``xota_d1``, ``xtrim_pg``).
+     - every row of ``signoff/botbuf.toml`` on the extracted amplifier; the noise
+       measurement's tests of a flat amplifier
+   * - L2
+     - The top cell and the wires on out, inn and tap were never extracted, inn is the
+       10 kohm node that Cf is sized against, and ``botbuf_fb`` carried ideal wire capacitors.
+     - The amplifier and the divider join by abutment, so every wire lies inside one of the
+       two extracted cells, and inn is one straight met2 wire of 7 um between the pads. No
+       drawn block keeps an estimated wire capacitor. The macro's configuration runs DRC,
+       LVS, the lef check and one row on the macro's own extraction.
+     - LVS of ``botbuf``, ``botbuf_amp`` and ``botbuf_fb``; rows phase_margin_* and
+       macro_gain_error; fault trim_vbp_unwired
+   * - L3
+     - A decoder netlist written from the routed database differs from the one that Yosys
+       alone writes, so the regeneration check would fail, and the floorplan was sized for
+       the stock grid's met4 and met5 straps.
+     - As T4. ``make mode`` reruns the flow only when its sources change.
+     - the regeneration check in ``.ci/run``; LVS of the amplifier
+   * - L4
+     - The bias reference's mirror was drawn in 4 um fingers against 8 um load fingers, a
+       different model bin, so a load unit copied about 0.9 of the core's current, and the
+       ratio moved with the corner.
+     - The mirror is one 8/1 finger a side, drawn D A B D, the finger of every load unit on
+       vbp, and the source resistor is recentred from 19.8 to 21.6 um so that a load unit
+       carries 10.06 uA at tt.
+     - row unit_current (6.69 to 14.65 uA over tt, ss_cold and ff_hot)
+   * - L5
+     - ``doc/model_records.txt`` was written before the trim DAC was in the buffer.
+     - ``make records`` was run again on the drawn blocks, and the file names its commit.
+     - ``doc/model_records.txt``
+

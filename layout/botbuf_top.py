@@ -21,8 +21,8 @@ SUPPLIES = ("vdd", "vss")
 
 # Gaps between blocks and channel sizes in um
 GAP = 1.0
-CHANNEL_H = 11.0
-CHANNEL_V1 = 7.0
+CHANNEL_H = 10.0
+CHANNEL_V1 = 5.0
 CHANNEL_V2 = 3.0
 
 

@@ -9,7 +9,7 @@ BAR_LENGTH = 29.565
 BAR_GAP = 0.4
 PITCH = BAR_WIDTH + BAR_GAP
 HEAD = 2.16
-CF_SIDE = 15.66
+CF_SIDE = 17.0
 
 # Keep the ring's implant inside the outline
 RING = 0.47
@@ -24,10 +24,10 @@ BARS = [
 
 # Set the outline
 WIDTH = 26.0
-HEIGHT = 53.0
+HEIGHT = 54.4
 FIRST_BAR = 1.2
 BAR_BOTTOM = 1.9
-CAPM_LEFT = 8.14
+CAPM_LEFT = 6.8
 CAPM_BOTTOM = 36.7
 TOP_TRACK = 36.3
 BOTTOM_TRACK = 1.2

@@ -22,9 +22,11 @@ xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2 l=29.565
 xrb4 rb3 vss vss sky130_fd_pr__res_high_po w=2 l=29.565
 
 * Lead capacitor across Rf
-* 0.50 pF at nominal (the kit adds 0.15 um to each side). The input pair loads inn with
-* about 0.35 pF, so the feedback factor rises from 0.50 to 0.59 at high frequency and
-* leads by about 5 deg near crossover instead of lagging. The met3 bottom plate (c1)
-* faces out, the driven node.
-xcf inn out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* 0.59 pF at nominal (the kit adds 0.15 um to each side). The input pair and its gate
+* wiring load inn with about 0.38 pF, so the feedback factor rises above 0.5 at high
+* frequency and leads near crossover instead of lagging. First sized at 0.50 pF against
+* the pair alone; on the extracted macro that left the step's late ringing at the 0.1%
+* band, so the settling time at tt sat at 134 ns instead of 104 ns. The met3 bottom
+* plate (c1) faces out, the driven node.
+xcf inn out sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends botbuf_fb

@@ -197,6 +197,42 @@ def test_continued_instance_kept_whole():
     assert [line.split()[0] for line in lines] == ["xctrl", "xota", "cw_out"]
 
 
+def test_capacitance_is_summed_on_both_ends():
+    total = blocks.net_capacitance(["C1 a b 10f", "c2 a 0 2.5p", "R1 a b 1k", "C3 b 0 1e-15"])
+    assert total["a"] == pytest.approx(2.51e-12)
+    assert total["b"] == pytest.approx(11e-15)
+
+
+def wiring_setting(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return blocks.Setting(header, netlist, tmp_path, 1.8)
+
+
+def test_wiring_is_the_amplifier_less_its_blocks(tmp_path):
+    wires = blocks.wiring(wiring_setting(tmp_path, CASES / "model_wiring.spice"))
+    assert wires["o1"] == pytest.approx(17e-15)
+    assert wires["out"] == pytest.approx(40e-15)
+    assert wires["vbp"] == pytest.approx(5e-15)
+    assert wires["inn"] == pytest.approx(8e-15)
+    assert "tap" not in wires
+
+
+def test_schematic_amplifier_has_no_wiring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice/botbuf_amp.spice").read_text())
+    assert blocks.wiring(wiring_setting(tmp_path, netlist)) == {}
+
+
+def test_wiring_without_a_block_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = (CASES / "model_wiring.spice").read_text()
+    start, end = text.index(".subckt botbuf_trim"), text.index(".ends botbuf_trim") + len(".ends botbuf_trim")
+    netlist.write_text(text[:start] + text[end:])
+    with pytest.raises(blocks.BlockError, match="botbuf_trim"):
+        blocks.wiring(wiring_setting(tmp_path, netlist))
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(blocks.BlockError):
         blocks.subcircuit_body("model_ctrl", CASES / "model_top.spice")
