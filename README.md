@@ -176,41 +176,62 @@ are run on the schematic outside CI, and their results are in `doc/crossings.txt
 
 ## Layout
 
-`layout/botbuf_core.py` draws the three core blocks with klayout.db from the kit's layers, and
-`make layout` writes them to `build/gds`. Each block sits in its own p-tap guard ring with its
-n-wells tied to vdd, and every port is labelled on metal in its top cell.
+Every block is drawn with klayout.db from the kit's layers, except the decoder, which the stock
+OpenROAD flow places and routes. `make layout` writes each block's GDS to `build/gds`, then
+`layout/botbuf_top.py` places the blocks and runs the wires between them into the amplifier
+(`botbuf_amp`), joins the divider to it by abutment into the macro (`botbuf`), and
+`scripts/macro_lef.py` writes the macro's LEF abstract to `build/lef/botbuf.lef`. Each block sits
+in its own p-tap guard ring with its n-wells tied to vdd, and brings its ports to pads on its
+edges.
 
-![Core layout](doc/layout.png)
+![Macro layout](doc/layout.png)
 
 | Block | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
 | botbuf_ota | 97.79 x 73.69 | 7205.7 | pair A B B A A B B A with dummies, mirror A B B A over B A A B, M5, M5b, M7a and M7b from one row of 8/1 unit fingers, the M6 halves spread along one row |
-| botbuf_bias | 47.70 x 33.76 | 1610.4 | PMOS mirror A B B A in 4/1 fingers, NMOS pair D B B A B B D in one row |
-| botbuf_ccomp | 271.58 x 27.45 | 7454.9 | eleven 1 pF MIM units in one row, D C2 C2 C1 C2 C1 C2 C1 C2 C2 D |
-| Total | | 16271.0 | against 30000 um2 |
+| botbuf_bias | 47.70 x 37.76 | 1801.2 | PMOS mirror D A B D in 8/1 fingers, the load units' finger, NMOS pair D B B A B B D in one row |
+| botbuf_ccomp | 108.23 x 73.38 | 7941.7 | nine 1 pF MIM units and three dummies in 3 rows of 4, Cc1 and Cc2 on one centroid |
+| botbuf_fb | 26.00 x 54.40 | 1414.4 | eight 5 kohm bars A B A B A B A B between dummy bars, Cf above them |
+| botbuf_trim | 120.30 x 64.73 | 7787.6 | 191 unit fingers in one array, each binary group and the reference diode on the array's centroid, dummies around it; sink mirror A B A B B A B A; bars side by side |
+| botbuf_ctrl | 17.48 x 34.68 | 606.2 | routed by the stock flow with a power grid of met1 rails and met2 straps |
+| botbuf (macro) | 239.78 x 150.42 | 36067 | the blocks above and the wiring between them |
 
-The areas are the lvs figure CELL.area_um2 of the same CI run. Each block has its own
-configuration of kind analog (`signoff/botbuf_ota.toml`, `botbuf_ccomp.toml`,
-`botbuf_bias.toml`) at tt, ss_cold and ff_hot, which runs DRC in the kit's KLayout deck and in
-Magic's full rules, LVS with Magic and netgen, and one row on the block:
+The areas are the lvs figures CELL.area_um2 of the CI run named under Results. The macro is 20%
+over its budget of 30,000 um2 and is listed in `signoff/pending`: the blocks alone take
+26,720 um2, and the OTA and the folded bank side by side set its width
+(`doc/records/macro_area.txt`).
+
+The lower row holds the decoder, the trim DAC and the bias, turned so that its pins face up, and
+the upper row the divider, the OTA and the bank, with a channel of met3 tracks and met2 drops
+between the rows. The divider's inn pad meets the OTA's inn pad with one straight wire, so the
+divider abuts the amplifier and every wire of the macro lies inside one of the two extracted
+cells. A vertical channel takes the decoder's sixteen outputs to the DAC, and o1 and out leave
+their OTA trunks on met4 for the bank and the divider. The bias block labels nr, ng and sn at
+the amplifier's level, where the benches read them in the schematic and in the extraction alike.
+
+The macro's pins are vdd and vss on met3 at the left edge, inp on met3 and out on met4 at the top
+edge, and mode1, mode0 and trim6 to trim0 on met2 at the bottom edge. The LEF abstract puts every
+other shape under obstructions.
+
+Each drawn block, the amplifier and the macro have their own configuration of kind analog at tt,
+ss_cold and ff_hot, which runs DRC in the kit's KLayout deck and in Magic's full rules, LVS with
+Magic and netgen, and one row on the block. `signoff/botbuf_macro.toml` also runs the lef check.
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| botbuf_ota | ota_gain, with the drawn bias and bank beside it | >= 60 dB | 67.93 | 66.15 | 70.33 |
-| botbuf_bias | unit_current, one 8/1 load unit | 6 to 16 uA | 10.09 | 6.69 | 15.17 |
-| botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.11 | 3.49 | 2.75 |
-| botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.28 | 10.42 | 8.21 |
+ROWS_BLOCKS
 
-Six planted faults are checked in CI. The start-up sense device's gate moved to vbp in the
-schematic and the layout must fail the startup row. A Cc1 unit drawn onto the Cc2 rail must
-fail LVS of the bank. Cc1 drawn from one unit instead of three, in the schematic and the layout
-alike, passes LVS and must fail phase_margin_fast (32.5 degrees at tt). The model bench, run
-by hand on a patched copy before the trim came in, read its Cc as 1.05 pF and its crossover as
-15.9 MHz. A decoder that powers down on the reserved code 11 as well as on 10 must fail
-logic_bench. With the hold on sn left out in power-down, in the schematic and the layout
-alike, the injector conducts from the vbp pull to the ng pull, and pd_supply must fail (40.7 to
-130.9 uA over the five corners in the CI run). A trim DAC whose sign steering is swapped must fail
-trim_residual, and every searched sample then ends at full scale with 6.6 to 8.4 mV. `make picture` renders `doc/layout.png` from the GDS.
+Seven planted faults are checked in CI, each a patch that signoff applies to a copy of the
+project. The start-up sense device's gate moved to vbp in the schematic and the layout must fail
+the startup row. A Cc1 unit drawn onto the Cc2 rail must fail LVS of the bank. Two of the three
+Cc1 units of the folded bank moved to Cc2, in the schematic and the layout alike, pass LVS and
+must fail phase_margin_fast (28.5 degrees at ff_hot in a run while the bank was drawn). A
+decoder that powers down on the reserved code 11 as well as on 10 must fail logic_bench. With
+the hold on sn left out in power-down, in the schematic and the layout alike, the injector
+conducts from the vbp pull to the ng pull, and pd_supply must fail. A trim DAC whose sign
+steering is swapped in its schematic and layout must fail trim_residual. The top-level script
+with the wire that takes vbp to the trim DAC left out must fail LVS of the amplifier and the
+macro. `make picture` renders `doc/layout.png` from the macro's GDS.
 
 ## Sign-off
 
@@ -228,9 +249,10 @@ make test
 
 `make sim` runs the main job, the whole buffer's function bench at tt, and prints its figures.
 `make test` is what CI runs. It sets up its own Python environment, runs the measurement
-tests, regenerates the mode and trim decoder's netlist from its RTL, draws the core's GDS, and runs
-`signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and then
-calls `make test`.
+tests, routes the mode and trim decoder through the stock flow and writes its netlist, draws
+every block, the amplifier and the macro and writes the macro's LEF, and runs `signoff run` on
+each configuration in `signoff/`. `.ci/run` installs what it needs, calls `make test`, and then
+checks that the committed decoder netlist is the one that the flow just wrote.
 
 ## Working on the design
 
@@ -239,11 +261,11 @@ calls `make test`.
 | `make sim` | the whole buffer's function bench at tt, printing its figures |
 | `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner, with the core extracted (the op bench probes devices by their schematic names, so run it with `signoff sim signoff/botbuf.toml op --schematic`) |
 | `make crossings` | the op, startup, loopgain, dcgain and settle benches at the crossing corners, written to `doc/crossings.txt` |
-| `make mode` | the mode and trim decoder's netlist from `rtl/botbuf_ctrl.sv`, written by `scripts/gen_ctrl.py` |
+| `make mode` | the mode and trim decoder from `rtl/botbuf_ctrl.sv` through the stock flow (`flow/build.sh`), its routed GDS in `build/gds` and its netlist in `spice/botbuf_ctrl.spice`, written by `scripts/ctrl_spice.py` from the routed database; it reruns only when its sources change |
 | `make logic` | the decoder's self-checking Icarus testbench over every code of the nine pins, which prints `failures = N` |
-| `make flow` | the decoder through the stock OpenROAD flow into `build/flow`, printing the worst slack at the slow and fast corners and the violation count |
-| `make layout` | the core's GDS in `build/gds`, drawn by `layout/botbuf_core.py` with `$PYTHON_EXE` |
-| `make picture` | `doc/layout.png` from that GDS |
+| `make flow` | the worst slack of the routed decoder at the slow and fast corners and its violation count |
+| `make layout` | every block's GDS, the amplifier's and the macro's in `build/gds` (`layout/botbuf_core.py`, then `layout/botbuf_top.py`, with `$PYTHON_EXE`), and the macro's LEF in `build/lef` |
+| `make picture` | `doc/layout.png` from the macro's GDS |
 | `make plots` | the datasheet's curves in `doc/plots`, each from its own `signoff sim` runs in `build/plots` |
 | `make records` | the model's settling against load and gain error across the input range at tt, ss_cold and ff_hot, written to `doc/model_records.txt` |
 
@@ -255,14 +277,14 @@ and their last results are committed in `doc/crossings.txt`.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit for each block, the generated decoder, and `botbuf.spice` with the two top levels |
+| `spice/` | one hand-written subcircuit for each block, the generated decoder, the amplifier in `botbuf_amp.spice` and the buffer in `botbuf.spice` |
 | `rtl/` | the mode and trim decoder in SystemVerilog |
-| `flow/` | the decoder's OpenROAD configuration, constraints, final report script and the script that runs them |
-| `layout/` | the klayout.db script of the core, one module for each block and the shared device routines |
+| `flow/` | the decoder's OpenROAD configuration, constraints, power grid, pin and netlist scripts, final report script, and the scripts that build and time it |
+| `layout/` | one klayout.db module for each drawn block, the shared device routines, and the top-level script with its channel wiring |
 | `benches/` | ngspice testbenches, one for each figure |
 | `botbuf/` | the behavioural model, its block runs, and the measurements that the benches run |
 | `signoff/` | the sign-off configurations, the locked limits, the shared benches and block corners in `parts/` and the open items |
-| `scripts/` | the decoder's netlist generator, the crossing sweep, the layout picture and the datasheet's curves |
+| `scripts/` | the decoder's netlist converter, the macro's LEF writer, the crossing sweep, the layout picture, the model's records and the datasheet's curves |
 | `tests/` | tests of the measurements and the model, their cases, the decoder's testbench in `logic/` and the planted faults |
 | `doc/` | the datasheet and its curves, the design review, the design notes, the crossing results, the model's records, the records of the model's attempts in `records/` and the layout picture |
 
