@@ -32,8 +32,8 @@ Block diagram
                                                          ^ tap, one unit below out
                       vbp --> [botbuf_trim: 63 units] ---+
 
-The OTA, the compensation bank and the bias reference are drawn. The divider, the trim DAC
-and the decoder are not drawn yet.
+Every block is drawn, and the buffer is one hard macro, 239.78 x 150.42 um, with a LEF abstract
+for integration (see Layout).
 
 Ports
 -----
@@ -73,7 +73,7 @@ mode1  mode0  Mode                        Compensation      Tail current  Second
 1      1      reserved, decoded as quiet  9 pF              100 uA        100 uA
 =====  =====  ==========================  ================  ============  ======================
 
-Use fast mode for conversion. Quiet mode has a lower crossover (4.52 against 8.39 MHz at tt)
+Use fast mode for conversion. Quiet mode has a lower crossover (4.53 against 8.49 MHz at tt)
 and a larger phase margin. It draws 100 uA less in the second stage and 40 uA more in the
 tail, which lowers the input noise, so it draws about 60 uA less in total. Power-down turns every
 current off between frames, and is described in its own section below.
@@ -88,11 +88,11 @@ Integration
 -----------
 
 Supply
-   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 287.7 uA at tt, divider
-   and trim DAC included (supply bench, extracted core, in the sign-off run of commit ffc067e). The
+   Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 284.4 uA at tt, divider
+   and trim DAC included (supply bench, extracted macro, in the sign-off run of commit 21f48fc). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
    start-up figures below are for a ramp from 0 V in 10 us. Power-down (code 10) draws
-   nanoamperes and wakes within 2.1 us, as described below.
+   nanoamperes and wakes within 2.4 us, as described below.
 
 Input
    Drive inp from a source of up to 1 kohm. Every figure in this datasheet was taken with
@@ -103,6 +103,13 @@ Output
    Connect out to the sample capacitor, which is 10 pF at nominal and spans 8.9 to 11.2 pF
    over the capacitor corners. The stability and settling figures hold for that load.
 
+Macro
+   Place Botbuf as the hard macro ``botbuf``, 239.78 x 150.42 um, from ``build/gds/botbuf.gds``
+   with its LEF abstract ``build/lef/botbuf.lef``, both written by ``make layout``. vdd and
+   vss are met3 pins at the left edge, inp a met3 pin and out a met4 pin at the top edge, and
+   the mode and trim pins met2 pins at the bottom edge. Every other shape lies under
+   obstructions up to met4, so route over the macro on met5 only.
+
 Mode and trim pins
    Tie mode1, mode0 and trim6 to trim0 to vss or vdd, or drive them from static logic. The benches drive
    them through 1 kohm with 1 ns edges. A change of mode disturbs the output for up to half
@@ -110,23 +117,25 @@ Mode and trim pins
 
 Settling
    In fast mode a 0.25 V input step that moves out from 0.6 to 1.1 V, or back, settles to
-   0.1% of its final value within 151.8 ns at the three corners below. The time is
-   measured from the input edge's midpoint (settle bench, extracted core, runs of
-   ``make plots``).
+   0.1% of its final value within 150.5 ns at every corner. The time is measured from the
+   input edge's midpoint (settle bench, extracted macro, in the sign-off run of commit
+   21f48fc).
 
    =========  ===========  ===========
    Corner     Rise (ns)    Fall (ns)
    =========  ===========  ===========
-   tt         135.8        109.3
-   ss_cold    151.8        148.1
-   ff_hot     108.5        112.0
+   tt         103.8        110.4
+   ss_cold    150.5        142.0
+   ss_hot     124.4        130.9
+   ff_cold    111.4        84.3
+   ff_hot     104.0        107.7
    =========  ===========  ===========
 
 Start-up
    The bias reference reaches its final state before the 10 us supply ramp ends, at every
-   corner. v(nr) comes within 1% of its final value at a supply of 1.627 V (ss_hot) to
-   1.840 V (ff_cold), below the final supply of each corner (startup bench, extracted core,
-   runs of ``make plots``).
+   corner. v(nr) comes within 1% of its final value at a supply of 1.625 V (ss_hot) to
+   1.837 V (ff_cold), below the final supply of each corner (startup bench, extracted macro,
+   in the sign-off run of commit 21f48fc).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistor and capacitor
 values), ss_hot (ss, 1.7 V, 85 C, high), ff_cold (ff, 1.9 V, -40 C, low) and ff_hot (ff,
@@ -144,16 +153,15 @@ millivolts.
 
 The mode_change bench holds inp at 0.55 V (out = 1.1 V), switches mode0 from 0 to vdd at
 1 us and back at 6 us, and measures each recovery from the mode edge's midpoint to the last
-exit of out from 0.1% of its final value. The figures come from ``signoff sim
-signoff/botbuf.toml mode_change --corner C`` with the core extracted and the divider and the
-mode decoder as schematics.
+exit of out from 0.1% of its final value. The figures come from the sign-off run of commit
+21f48fc, with the amplifier and the divider extracted.
 
 =========  ====================  =====================  ==================  ===================
 Corner     Fast to quiet (us)    Quiet to fast (us)     Kick to quiet (mV)  Kick to fast (mV)
 =========  ====================  =====================  ==================  ===================
-tt         0.346                 0.086                  368                 48
-ss_cold    0.565                 0.077                  303                 32
-ff_hot     0.190                 0.080                  412                 70
+tt         0.350                 0.066                  363                 45
+ss_cold    0.571                 0.081                  302                 30
+ff_hot     0.197                 0.077                  404                 64
 =========  ====================  =====================  ==================  ===================
 
 Allow at least 0.6 us after a change to quiet mode, and 0.1 us after a change to fast mode,
@@ -167,29 +175,30 @@ specification fixes, and the PMOS pair. Quiet mode joins four more units to the 
 raises the pair's gm and lowers both the pair's and the mirror's noise referred to the input.
 The noise row is taken at 100 kHz in quiet mode, and the noise bench refers each part's
 output noise to the input by the gain. The table gives the parts in nV/rtHz at code 0 (noise
-bench, extracted core, in the sign-off run of commit ffc067e). The parts add in power.
+bench, extracted macro, in the sign-off run of commit 21f48fc). The parts add in power.
 
 ==================  ============  ============
 Part                tt            ss_hot
 ==================  ============  ============
-M3/M4 mirror        11.43         13.71
-M1/M2 pair          8.00          9.35
+M3/M4 mirror        11.45         13.63
+M1/M2 pair          8.00          9.31
 divider             12.87         15.20
 trim DAC            0.002         0.002
-everything else     0.14          0.20
-total               18.98         22.51
+everything else     0.14          0.19
+total               18.99         22.44
 ==================  ============  ============
 
 At a full-scale code the trim DAC adds its reference chain's and, for a positive code, its
 sink mirror's noise. At ss_hot it gives 3.15 nV/rtHz at -63 and 3.47 at +63, and the total
-reads 22.79 and 22.82. The bias block's noise then reaches tap through the DAC too, and
+reads 22.72 and 22.75. The bias block's noise then reaches tap through the DAC too, and
 "everything else" rises to about 1.6 nV/rtHz.
 
 The integrated output noise from 1 kHz to 1 GHz is an estimate from the same .noise run,
-to compare with the ADC's LSB. It reads 110.6 uV rms at tt and 114.0 uV rms at ss_hot in
-quiet mode, and 170.6 and 175.2 uV rms in fast mode, whose wider bandwidth lets more of the
+to compare with the ADC's LSB. It reads 108.8 uV rms at tt and 112.9 uV rms at ss_hot in
+quiet mode, and 166.2 and 171.5 uV rms in fast mode, whose wider bandwidth lets more of the
 divider's and the amplifier's noise through. Fast mode's spot noise at 100 kHz is 20.7 nV/rtHz
-at tt and 24.6 at ss_hot, because its tail is smaller (noise bench runs of ``make plots``).
+at tt and 24.5 at ss_hot, because its tail is smaller (noise bench runs of ``make plots`` on the
+tree of commit 21f48fc, extracted macro).
 
 .. figure:: plots/noise.png
 
@@ -216,8 +225,8 @@ values.
 The wake bench runs the buffer with inp at 0.55 V (out = 1.1 V) in the other mode, enters
 power-down at 1 us, and releases it at 15 us into the mode under test. It takes the
 power-down current as the mean from 12 to 15 us. The figures come from the sign-off run of
-commit ffc067e, with the core extracted and the divider, the trim DAC and the decoder as
-schematics. Each wake-up figure at a full-scale code is the worse of -63 and +63.
+commit 21f48fc, with the amplifier and the divider extracted. Each wake-up figure at a
+full-scale code is the worse of -63 and +63.
 
 .. list-table::
    :header-rows: 1
@@ -230,43 +239,43 @@ schematics. Each wake-up figure at a full-scale code is the worse of -63 and +63
      - Wake-up into quiet, full scale (us)
    * - tt
      - 2.2
-     - 0.84
-     - 0.97
-     - 1.50
-     - 1.53
+     - 0.86
+     - 0.98
+     - 1.70
+     - 1.73
    * - ss_cold
      - 1.2
-     - 1.15
-     - 1.56
-     - 2.02
-     - 2.06
+     - 1.19
+     - 1.58
+     - 2.27
+     - 2.31
    * - ss_hot
-     - 6.4
-     - 1.11
-     - 1.30
-     - 1.85
-     - 1.90
+     - 6.3
+     - 1.15
+     - 1.31
+     - 2.07
+     - 2.12
    * - ff_cold
-     - 1.2
-     - 0.61
-     - 0.70
-     - 1.21
-     - 1.23
+     - 1.3
+     - 0.62
+     - 0.72
+     - 1.39
+     - 1.41
    * - ff_hot
-     - 278
-     - 0.66
-     - 0.67
-     - 1.14
-     - 1.16
+     - 273
+     - 0.68
+     - 0.69
+     - 1.31
+     - 1.33
 
 At ff_hot the current is the decoder's and the devices' leakage. A power-down held from a
 supply ramp and released 5 us after the ramp's end wakes as fast as one entered from a running
-part (1.16 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
-ff_hot woke into fast mode within 1.11 to 1.24 us and 0.64 to 0.69 us.
+part (1.19 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
+ff_hot woke into fast mode within 1.12 to 1.25 us and 0.65 to 0.70 us.
 
 Allow 2.5 us after the release before you take a sample, at any trim code. The project's
 function bench samples 5 us after the release, and out reads 0.08 mV (ff_cold) to 6.7 mV
-(ff_hot) at the end of its 4 us power-down span.
+(ff_hot) at the end of its 4 us power-down span, in the same run.
 
 Offset trim
 -----------
@@ -292,22 +301,22 @@ voltage over res_high_po, so the step follows the divider's own resistor over pr
 temperature, and the trim_residual_temp row holds its drift together with the offset's own.
 
 The table gives the sweep of every code at nominal matching, fast mode and inp = 0.425 V
-(trim_sweep bench, the OTA, the bank and the bias extracted, the DAC, the divider and the
-decoder as schematics, in the sign-off run of commit ffc067e).
+(trim_sweep bench, the amplifier and the divider extracted, in the sign-off run of commit
+21f48fc).
 
 =========  =================  =================  ===================  ==============
 Corner     Average LSB (mV)   Largest step (mV)  Full-scale shift     Steps (LSB)
                                                  (mV, smaller side)
 =========  =================  =================  ===================  ==============
-tt         0.104              0.107              6.51                 0.99 to 1.03
+tt         0.104              0.107              6.50                 0.99 to 1.03
 ss_cold    0.098              0.101              6.16                 0.96 to 1.03
-ss_hot     0.101              0.104              6.31                 0.98 to 1.03
-ff_cold    0.106              0.109              6.68                 0.98 to 1.03
-ff_hot     0.111              0.114              6.97                 0.99 to 1.03
+ss_hot     0.101              0.104              6.36                 0.98 to 1.03
+ff_cold    0.105              0.108              6.59                 0.98 to 1.03
+ff_hot     0.109              0.112              6.87                 0.99 to 1.03
 =========  =================  =================  ===================  ==============
 
 The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
-untrimmed offset sigma is 0.87 mV, so the range covers about 7 sigma at every corner.
+untrimmed offset sigma is 1.15 mV, so the range covers about 5 sigma at every corner.
 
 Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
 
@@ -323,16 +332,16 @@ Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench 
 Never treat trim6 as a magnitude bit. At magnitude 0 it changes nothing, so a search that
 keeps it unless the offset crosses zero always keeps it.
 
-On 16 mismatch samples at tt, the offsets at 27 C ranged from -1.78 to +1.23 mV untrimmed, and
-the search left at most 0.055 mV. With the code held, the residual reads at most 0.171 mV at
--40 or 85 C, and at most 0.252 mV in quiet mode, because quiet mode has a systematic offset of
+On 16 mismatch samples at tt, the offsets at 27 C ranged from -2.61 to +2.32 mV untrimmed, and
+the search left at most 0.050 mV. With the code held, the residual reads at most 0.191 mV at
+-40 or 85 C, and at most 0.236 mV in quiet mode, because quiet mode has a systematic offset of
 its own (its larger tail and its single M6 half set o1 a few millivolts from d1). The function
-sequence from a supply ramp reads at most 0.142% at each sample's code. The untrimmed offsets
-move by +0.07 to +0.11 mV from 27 to -40 C and by -0.08 to -0.10 mV from 27 to 85 C, the same
-way for every sample.
+sequence from a supply ramp reads at most 0.138% at each sample's code. The untrimmed offsets
+move by +0.06 to +0.13 mV from 27 to -40 C and by -0.08 to -0.11 mV from 27 to 85 C, the same
+way for every sample (trim bench, extracted macro, in the sign-off run of commit 21f48fc).
 
 A full-scale code costs almost nothing elsewhere: the open-loop gain stays within 0.5 dB of
-code 0, both phase margins within 1 degree, the supply current within 0.5 uA and the
+code 0, both phase margins within 1.1 degrees, the supply current within 0.5 uA and the
 start-up, mode-change and wake-up times within their rows. PSRR falls from 65 to 69 dB to 54
 to 57 dB at 10 kHz, because the DAC's current moves with the supply by about 10% a volt. A
 full-scale code adds about 1 us to the wake-up from power-down, because out waits for the
@@ -347,9 +356,9 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit ffc067e. The OTA, the compensation bank and the bias reference
-are simulated from their extracted layout (Magic, capacitance only), and the divider, the trim
-DAC and the decoder from their schematics. Every figure is taken at trim code 0 unless the
+made on a clean clone of commit 21f48fc. The amplifier, with its bias, OTA, compensation bank,
+trim DAC, decoder and wiring, is simulated from its extraction as one cell and the divider from
+its own (Magic, capacitance only). Every figure is taken at trim code 0 unless the
 condition names a trim. Each figure is the worst over the corners named under
 Integration, unless the condition names one corner.
 
@@ -365,7 +374,7 @@ Integration, unless the condition names one corner.
    * - Gain error, whole buffer
      - from a 10 us supply ramp, inp 0.3, 0.425 and 0.55 V, each mode
      - 1 %
-     - 0.157 %
+     - 0.151 %
      - ff_hot
    * - Open-loop gain
      - divider and 10 pF attached, both modes, out 0.6 to 1.1 V
@@ -375,27 +384,27 @@ Integration, unless the condition names one corner.
    * - Phase margin, fast mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 63.94 deg
+     - 66.22 deg
      - ff_hot
    * - Phase margin, fast mode, mismatch
      - 16 samples
      - 50 deg
-     - 63.28 deg
+     - 65.88 deg
      - ff_hot
    * - Phase margin, quiet mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 81.48 deg
+     - 82.37 deg
      - ff_cold
    * - Settling to 0.1%, rising
      - 0.25 V input step, out 0.6 to 1.1 V, fast mode
      - 400 ns
-     - 151.8 ns
+     - 150.5 ns
      - ss_cold
    * - Settling to 0.1%, falling
      - out 1.1 to 0.6 V, fast mode
      - 400 ns
-     - 148.1 ns
+     - 142.0 ns
      - ss_cold
    * - Bias start-up
      - to 99% after a 10 us supply ramp from 0 V, also 16 mismatch samples at ss_cold and
@@ -406,42 +415,42 @@ Integration, unless the condition names one corner.
    * - Input offset, sigma
      - untrimmed, 30 mismatch samples
      - 3 mV
-     - 0.87 mV
+     - 1.15 mV
      - tt
    * - PSRR, vdd to out
      - 10 kHz, fast mode
      - 45 dB
-     - 65.03 dB
+     - 64.98 dB
      - ss_hot
    * - Supply current
      - fast mode, divider included
      - 500 uA
-     - 287.7 uA
+     - 284.4 uA
      - tt
    * - Input noise (goal, not guaranteed)
      - 100 kHz, quiet mode, divider included
      - 25 nV/rtHz
-     - 22.51 nV/rtHz
+     - 22.44 nV/rtHz
      - ss_hot
    * - Recovery, fast to quiet
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.565 us
+     - 0.571 us
      - ss_cold
    * - Recovery, quiet to fast
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.086 us
-     - tt
+     - 0.088 us
+     - ss_hot
    * - Model against transistors
      - 0.1% settling time, worse edge
      - 15 %
-     - 2.77 %
+     - 22.49 %, not met
      - ff_hot
    * - Trim step
      - largest step of a sweep of every code
      - 0.2 mV
-     - 0.114 mV
+     - 0.112 mV
      - ff_hot
    * - Trim range
      - smaller shift from code 0 to -63 or +63
@@ -451,27 +460,27 @@ Integration, unless the condition names one corner.
    * - Trim steps in LSB
      - each step in the sweep's average LSB
      - 0.5 to 2
-     - 0.956 to 1.030
+     - 0.957 to 1.030
      - ss_cold
    * - Trim residual, 27 C
      - 16 mismatch samples, each at its own code, inp = 0.425 V
      - 0.2 mV
-     - 0.055 mV
+     - 0.050 mV
      - tt
    * - Trim residual, -40 and 85 C
      - the same codes held
      - 0.5 mV
-     - 0.171 mV
+     - 0.191 mV
      - tt
    * - Trim residual, quiet mode
      - the same codes in quiet mode
      - 0.3 mV
-     - 0.252 mV
+     - 0.236 mV
      - tt
    * - Gain error, trimmed
      - function sequence from a supply ramp, each sample at its own code
      - 1 %
-     - 0.142 %
+     - 0.138 %
      - tt
    * - Open-loop gain, full-scale trim
      - codes -63 and +63, as above
@@ -481,27 +490,27 @@ Integration, unless the condition names one corner.
    * - Phase margins, full-scale trim
      - codes -63 and +63, fast and quiet mode
      - 50 deg
-     - 63.16 deg, 80.79 deg
+     - 65.44 deg, 81.64 deg
      - ff_hot, ff_cold
    * - PSRR, full-scale trim
      - codes -63 and +63
      - 45 dB
-     - 53.65 dB
+     - 53.84 dB
      - ss_cold
    * - Supply current change, full-scale trim
      - codes -63 and +63 against code 0
      - +-10 uA
-     - -0.44 uA
+     - -0.43 uA
      - ff_hot
    * - Recovery after a mode change, full-scale trim
      - codes -63 and +63, to quiet and to fast
      - 2 us
-     - 0.578 us, 0.094 us
-     - ss_cold, tt
+     - 0.583 us, 0.088 us
+     - ss_cold, ss_hot
    * - Input noise, full-scale trim (goal)
      - codes -63 and +63, as above
      - 25 nV/rtHz
-     - 22.82 nV/rtHz
+     - 22.75 nV/rtHz
      - ss_hot
    * - Power-down current, typical
      - code 10, mean over 3 us after the pulls have settled
@@ -511,42 +520,43 @@ Integration, unless the condition names one corner.
    * - Power-down current
      - the same
      - 10 uA
-     - 0.278 uA
+     - 0.273 uA
      - ff_hot
    * - Wake-up into fast mode
      - from the release of code 10 to the bias within 1% and out within 0.1%
      - 5 us
-     - 1.15 us
+     - 1.19 us
      - ss_cold
    * - Wake-up into quiet mode
      - the same
      - 5 us
-     - 1.56 us
+     - 1.58 us
      - ss_cold
    * - Wake-up, mismatch
      - into fast mode, 16 samples at ss_cold and at ff_hot
      - 5 us
-     - 1.24 us
+     - 1.25 us
      - ss_cold
    * - Wake-up after a supply ramp
      - code 10 held through a 10 us ramp, released 5 us after it, into fast mode
      - 5 us
-     - 1.16 us
+     - 1.19 us
      - ss_cold
    * - Wake-up, full-scale trim
      - codes -63 and +63, into fast and quiet mode
      - 5 us
-     - 2.02 us, 2.06 us
+     - 2.27 us, 2.31 us
      - ss_cold
 
-The noise goal is met at every corner (15.14 to 22.51 nV/rtHz at code 0), and bias start-up
-at both full-scale trim codes is 0 us at every corner. The model's agreement is met at every
-corner, from 1.38% at tt to 2.77% at ff_hot.
+The noise goal is met at every corner (15.22 to 22.44 nV/rtHz at code 0), and bias start-up
+at both full-scale trim codes is 0 us at every corner. The model's agreement is met at four
+corners (1.16 to 3.86%) and missed at ff_hot, where the falling step's late ringing touches the
+0.1% band in the transistors and not in the model (see Behavioural model).
 
 The decoder is checked by its own testbench in Icarus, which finds no failure over all 512
 codes of the nine pins, every change of one pin and a start with floating pins. Routed through
-the stock OpenROAD flow on sky130hd, it has 4.35 ns of setup slack at the slow corner and
-1.40 ns of hold slack at the fast one, against a 10 ns virtual clock with a 5% derate, and no
+the stock OpenROAD flow on sky130hd with its own power grid, it has 5.05 ns of setup slack at
+the slow corner and 1.12 ns of hold slack at the fast one, against a 10 ns virtual clock with a 5% derate, and no
 routing, antenna or unrouted-net violation.
 
 Behavioural model
@@ -558,10 +568,11 @@ node, the second stage's current against v(o1) and v(out), Rz and Cc, the divide
 lead capacitor, the load and the bias line. It gives the settling of a step with slewing, the loop
 gain, the DC transfer and so the gain error and offset, and the input noise as the sum of
 the pair's, the mirror's and the divider's white and 1/f parts. Every parameter is fitted at
-the corner from block simulations of the extracted core, which the model bench of
+the corner from block simulations of the extracted blocks, with the capacitance that the
+amplifier's wiring adds on each of its nets, which the model bench of
 ``signoff/botbuf.toml`` runs: one set for each edge of the fast mode, about the level where
 the step ends, and one for the quiet mode. The same run prints the model's figures beside the
-transistors':
+transistors', here from the sign-off run of commit 21f48fc:
 
 .. list-table::
    :header-rows: 1
@@ -573,61 +584,66 @@ transistors':
      - ff_cold
      - ff_hot
    * - Settling, rise, model / transistors (ns)
-     - 133.9 / 135.8
-     - 154.1 / 151.8
-     - 135.6 / 132.1
-     - 112.8 / 112.3
-     - 108.5 / 108.5
+     - 106.6 / 103.8
+     - 152.2 / 150.5
+     - 128.9 / 124.4
+     - 109.9 / 111.4
+     - 99.1 / 104.0
    * - Settling, fall, model / transistors (ns)
-     - 109.5 / 109.3
-     - 148.5 / 148.1
-     - 140.1 / 139.9
-     - 105.1 / 107.6
-     - 108.9 / 112.0
+     - 110.6 / 110.4
+     - 141.6 / 142.0
+     - 125.8 / 130.9
+     - 84.8 / 84.3
+     - 83.5 / 107.7
    * - Phase margin, fast mode, model / transistors (deg)
-     - 68.0 / 68.4
-     - 70.2 / 71.3
-     - 70.4 / 70.8
-     - 65.1 / 65.6
-     - 64.0 / 63.9
+     - 70.4 / 70.7
+     - 72.4 / 73.4
+     - 73.0 / 73.2
+     - 67.3 / 67.6
+     - 66.5 / 66.2
    * - Phase margin, quiet mode, model / transistors (deg)
-     - 84.0 / 83.5
-     - 83.1 / 82.9
-     - 85.6 / 85.2
-     - 82.1 / 81.5
-     - 83.7 / 82.9
+     - 85.7 / 85.0
+     - 84.7 / 84.3
+     - 87.7 / 87.1
+     - 83.1 / 82.4
+     - 85.1 / 84.1
    * - Gain error, model / transistors (%)
-     - -0.069 / -0.062
+     - -0.070 / -0.062
      - -0.079 / -0.068
-     - -0.073 / -0.065
-     - -0.066 / -0.059
-     - -0.067 / -0.046
+     - -0.072 / -0.064
+     - -0.067 / -0.060
+     - -0.067 / -0.048
    * - Offset, model / transistors (mV)
      - 0.28 / 0.24
      - 0.52 / 0.46
-     - 0.31 / 0.26
-     - 0.26 / 0.22
-     - 0.05 / -0.06
+     - 0.30 / 0.26
+     - 0.27 / 0.22
+     - 0.06 / -0.05
    * - Noise at 100 kHz, quiet, model / transistors (nV/rtHz)
-     - 18.96 / 18.98
-     - 17.24 / 17.29
-     - 22.48 / 22.51
-     - 15.11 / 15.14
-     - 19.62 / 19.64
+     - 18.97 / 18.99
+     - 17.24 / 17.28
+     - 22.41 / 22.44
+     - 15.19 / 15.22
+     - 19.73 / 19.74
+
+The falling step at ff_hot is the one miss of model_agreement: the transistors' late ringing
+touches the 0.1% band and the model's stays under it, so their 0.1% times differ by 24 ns while
+the waveforms differ by a fraction of a millivolt. The model puts that ringing 20 to 35% lower
+than the extracted macro at every corner.
 
 The offset here is the systematic one at nominal matching, taken as out = gain (inp +
 offset). At tt the model's noise splits into 11.5 nV/rtHz from the mirror, 12.9 from the
 divider and 7.8 from the pair. ``make records`` runs the model for what CI does not: settling against
 the sample capacitor from 5 to 15 pF, and the gain error across the input range, at tt,
-ss_cold and ff_hot. Its last results, from the tree before the trim DAC came in, are in
-``doc/model_records.txt``.
+ss_cold and ff_hot. Its results on the drawn macro are in ``doc/model_records.txt``, which names
+the commit that they ran on.
 
 Typical curves
 --------------
 
 Every curve below was drawn by ``make plots`` from its own ``signoff sim`` runs of
-``signoff/botbuf.toml``, with the OTA, the compensation bank and the bias reference extracted
-from their layout and the divider, the trim DAC and the mode decoder as schematics.
+``signoff/botbuf.toml`` on the tree of commit 21f48fc, with the amplifier and the divider
+extracted from their layout.
 
 .. figure:: plots/step_response.png
 
@@ -656,4 +672,6 @@ from their layout and the divider, the trim DAC and the mode decoder as schemati
 
 .. figure:: layout.png
 
-   The drawn core, rendered from its GDS by ``make picture``.
+   The macro, rendered from its GDS by ``make picture``: the decoder, the trim DAC and the
+   bias in the lower row, the divider, the OTA and the compensation bank in the upper row, and
+   the channel of wires between them.

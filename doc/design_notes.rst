@@ -806,3 +806,26 @@ Notches between channel vias
 A 0.3 um met2 branch between two via landings of 0.37 um, 0.03 um apart, left notches that
 KLayout and Magic flagged as m2.2. Branches are now as wide as the via landings (0.37 um on
 met2, 0.5 um on met4), and trunks 0.5 um.
+
+Settling on the band's edge after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the amplifier extracted whole, the rising step at tt undershot by 1.32 mV (0.12%) at
+125 ns, so its 0.1% time read 134 ns, while the model put the undershoot at 1.03 mV and its
+time at 107 ns (model_agreement 20.3%). With every capacitor of the amplifier's extraction left
+out the transistors read 100.6 ns, and with only those on inn left out 104.0 ns, so the
+undershoot comes from the OTA's own capacitance on inn (13.5 fF to the tail and 10.3 fF to d1),
+which Cf had not been sized against. Cf grew from a 15.66 um to a 17.0 um square (0.50 to
+0.59 pF), and the rising step at tt now settles in about 104 ns. The model still puts the late
+ringing 20 to 35% below the transistors', and no Cf from 0.50 to 0.59 pF holds model_agreement
+at all five corners: at 17.0 um it misses at ff_hot on the falling step (model 83.5 ns,
+transistors 107.7 ns). The sweep is in doc/records/model_agreement_6.txt, and the row is open.
+
+Model block runs without the amplifier's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's block runs took their wiring from the estimated capacitors in ``botbuf_amp``, which
+went away with the drawn amplifier. The model bench now reads, for each of the amplifier's own
+nets, the capacitance of the amplifier's extraction less what the blocks' extractions hold on
+the ports that the net joins (1.3 fF on inn, 7.6 fF on o1, 13.5 fF on out and 22.8 fF on vbp
+at tt), and puts it on that net in the OTA's and the divider's runs.

@@ -102,16 +102,14 @@ class Placed:
 
 
 def draw_amplifier(layout, blocks):
-    """Place the blocks, run the wires between them and label the amplifier's ports."""
+    """Place the blocks in two rows with a channel between them, and the divider at the OTA's inn pad."""
     amp = layout.create_cell("botbuf_amp")
     ota, ccomp, bias, trim, ctrl, fb = (blocks[name] for name in BLOCKS)
 
     # Place the lower row: decoder, trim DAC and bias, with the bias turned so that its pins face up
-    ctrl_box, trim_box = ctrl.outline, trim.outline
-    ctrl_y = 0.0
-    v0_left = ctrl_box.width()
+    v0_left = ctrl.outline.width()
     v0_width = 2.6 + len(DIGITAL) * 0.95
-    placed_ctrl = Placed(amp, ctrl, 0, ctrl_y)
+    placed_ctrl = Placed(amp, ctrl, 0, 0)
     placed_trim = Placed(amp, trim, snap(v0_left + v0_width), 0)
     placed_bias = Placed(amp, bias, snap(placed_trim.box.right + GAP + 2.0), 0, rotation=270)
     lower_top = max(placed_trim.box.top, placed_bias.box.top, placed_ctrl.box.top)

@@ -35,16 +35,16 @@ the input offset.
 
 The pins are static. After a change from fast to quiet at a high output, the empty Cc2 kicks
 the first stage's output, and the output recovers within about 0.6 us. Quiet mode's larger
-tail lowers the input noise to at most 22.5 nV/rtHz at 100 kHz. In power-down the bias
+tail lowers the input noise to at most 22.4 nV/rtHz at 100 kHz. In power-down the bias
 pulls vbp to vdd and its core to ground, the OTA pulls o1 low, out is left to the divider, and
 the buffer draws nanoamperes. On release the reference restarts through its own start-up
-branch, and the buffer is back within 2.1 us at any corner and trim code. A change between two
+branch, and the buffer is back within 2.4 us at any corner and trim code. A change between two
 legal codes (00, 01, 10) never passes through power-down.
 
 ## Offset trim
 
 trim6 is the sign and trim5 to trim0 the magnitude, so the code runs from -63 to +63 in steps
-of about 0.105 mV at tt. A positive code raises out and a negative code lowers it, and code 0
+of about 0.104 mV at tt. A positive code raises out and a negative code lowers it, and code 0
 (all pins low, or trim6 alone high) is the untrimmed part. The DAC sources or sinks 63 equal
 units of current at the divider node one unit below out, so the input pair stays balanced.
 Its unit current is a voltage over res_high_po, so the step follows the divider's resistor
@@ -57,122 +57,126 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit ffc067e. The OTA, the compensation bank and the bias reference are
-simulated from their extracted layout (Magic, capacitance only). The divider, the trim DAC and
-the decoder are not drawn and are simulated from their schematics, and the wires between
-blocks carry the estimated loads in `botbuf_amp`. signoff therefore marks these rows "met on
-the schematic". Every row of the specification runs at trim code 0, the untrimmed part. The
-offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise row is a stretch goal,
-printed and not binding, and it is met at every corner. model_agreement compares the behavioural model, fitted to block runs
-of the extracted core at each corner, with the transistors' settling time. The logic and flow
-rows judge the decoder's RTL and its routed layout, which have no process corner. Every row is
-met, and `signoff/pending` holds no open item.
+clean clone of commit 21f48fc. The amplifier (bias, OTA, compensation bank, trim DAC, decoder
+and the wires between them) is simulated from its extraction as one cell, and the divider from
+its own, both by Magic with capacitance only, so no row runs on a schematic. Every row of the
+specification runs at trim code 0, the untrimmed part. The offset is the sigma of 30 fixed-seed
+mismatch samples at tt. The noise row is a stretch goal, printed and not binding, and it is met
+at every corner. model_agreement compares the behavioural model, fitted to block runs of the
+extracted blocks at each corner, with the transistors' settling time. The logic and flow rows
+judge the decoder's RTL and its routed layout, which have no process corner. Every row is met
+except model_agreement at ff_hot, which stands in `signoff/pending` with the macro's area.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 1 % | 0.0591 |  |  |  |  | met, core extracted |
-| function | <= 1 % | 0.0591 | 0.0846 | 0.0545 | 0.0510 | 0.1574 | met, core extracted |
-| open_loop_gain | >= 60 dB | 67.93 | 66.15 | 67.93 | 67.79 | 70.33 | met, core extracted |
-| phase_margin_fast | >= 50 deg | 68.43 | 71.29 | 70.84 | 65.55 | 63.94 | met, core extracted |
-| phase_margin_quiet | >= 50 deg | 83.54 | 82.87 | 85.19 | 81.48 | 82.89 | met, core extracted |
-| settling_rise | <= 400 ns | 135.8 | 151.8 | 132.1 | 112.3 | 108.5 | met, core extracted |
-| settling_fall | <= 400 ns | 109.3 | 148.1 | 139.9 | 107.6 | 112.0 | met, core extracted |
-| startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, core extracted |
-| offset_sigma | <= 3 mV | 0.87 |  |  |  |  | met, core extracted |
-| psrr | >= 45 dB | 66.66 | 65.14 | 65.03 | 68.54 | 68.35 | met, core extracted |
-| supply_current | <= 500 uA | 287.7 |  |  |  |  | met, core extracted |
-| noise | <= 25 nV/rtHz | 18.98 | 17.29 | 22.51 | 15.14 | 19.64 | met, core extracted (stretch) |
-| model_agreement | <= 15 % | 1.38 | 1.49 | 2.60 | 2.31 | 2.77 | met, core extracted |
+| function_typical | <= 1 % | 0.0600 |  |  |  |  | met, extracted |
+| function | <= 1 % | 0.0600 | 0.0846 | 0.0545 | 0.0513 | 0.1512 | met, extracted |
+| open_loop_gain | >= 60 dB | 67.90 | 66.15 | 68.10 | 67.47 | 69.96 | met, extracted |
+| phase_margin_fast | >= 50 deg | 70.68 | 73.38 | 73.20 | 67.64 | 66.22 | met, extracted |
+| phase_margin_quiet | >= 50 deg | 85.04 | 84.32 | 87.11 | 82.37 | 84.09 | met, extracted |
+| settling_rise | <= 400 ns | 103.8 | 150.5 | 124.4 | 111.4 | 104.0 | met, extracted |
+| settling_fall | <= 400 ns | 110.4 | 142.0 | 130.9 | 84.27 | 107.7 | met, extracted |
+| startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| offset_sigma | <= 3 mV | 1.146 |  |  |  |  | met, extracted |
+| psrr | >= 45 dB | 66.61 | 65.09 | 64.98 | 68.50 | 68.32 | met, extracted |
+| supply_current | <= 500 uA | 284.4 |  |  |  |  | met, extracted |
+| noise | <= 25 nV/rtHz | 18.99 | 17.28 | 22.44 | 15.22 | 19.74 | met, extracted (stretch) |
+| model_agreement | <= 15 % | 2.665 | 1.157 | 3.864 | 1.321 | 22.49 | missed at ff_hot, open |
 | logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
-| flow_setup_slack | >= 0 ns | 4.347 |  |  |  |  | met, routed layout |
-| flow_hold_slack | >= 0 ns | 1.399 |  |  |  |  | met, routed layout |
+| flow_setup_slack | >= 0 ns | 5.05 |  |  |  |  | met, routed layout |
+| flow_hold_slack | >= 0 ns | 1.116 |  |  |  |  | met, routed layout |
 | flow_violations | <= 0 | 0 |  |  |  |  | met, routed layout |
 
 The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
 which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
-1.733 V at tt, 1.647 V at ss_cold, 1.627 V at ss_hot, 1.840 V at ff_cold and 1.821 V at
-ff_hot. The trim DAC draws about 10 uA at every code, so the supply current rose from
-277.4 uA before the DAC. The offset sigma moved from 1.48 to 0.87 mV, because the pair widened
-from 96/2 to 144/2 and the new devices shift the fixed-seed draws of every other device.
+1.730 V at tt, 1.645 V at ss_cold, 1.625 V at ss_hot, 1.837 V at ff_cold and 1.818 V at
+ff_hot. The trim DAC draws about 10 uA at every code. The offset sigma moved from 0.87 to
+1.15 mV on the drawn macro, because extraction renumbers every device and so gives each its own
+fixed-seed draw.
 
-model_agreement was missed at ss_cold after five recorded attempts, whose records the locked
-limits name as out of reach, because the transistors' 0.1% time jumps where a step's overshoot
-or undershoot touches the band's edge (design notes, "Model agreement at the slow corners").
-With the wider pair and the resplit second stage the falling step at ss_cold no longer touches
-the band's edge, and the row is met at every corner.
+model_agreement misses at ff_hot on the falling step, 83.5 ns in the model against 107.7 ns in
+the transistors. The transistors' 0.1% time jumps by about 25 ns where the step's late ringing
+touches the band's edge, and the model puts that ringing 20 to 35% lower than the extracted
+macro does. The lead capacitor was swept from 0.50 to 0.59 pF, and every value leaves one corner
+on opposite sides of the jump (design notes, "Settling on the band's edge after extraction";
+`doc/records/model_agreement_6.txt`). The locked limits name the row's earlier records as out
+of reach.
 
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
-and phase_margin_fast_mismatch at ff_hot (63.28 to 64.21 deg). Two hold the recovery after a
+and phase_margin_fast_mismatch at ff_hot (65.88 to 66.83 deg). Two hold the recovery after a
 change of mode at out = 1.1 V, where the empty Cc2 kicks the first stage hardest:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_quiet | <= 2 us | 0.346 | 0.565 | 0.417 | 0.273 | 0.190 | met, core extracted |
-| mode_change_to_fast | <= 2 us | 0.086 | 0.077 | 0.082 | 0.071 | 0.080 | met, core extracted |
+| mode_change_to_quiet | <= 2 us | 0.350 | 0.571 | 0.410 | 0.287 | 0.197 | met, extracted |
+| mode_change_to_fast | <= 2 us | 0.066 | 0.081 | 0.088 | 0.062 | 0.077 | met, extracted |
 
 The power-down rows take the mean supply current over the last 3 us of a 14 us power-down,
 and time the wake-up from the release to the bias within 1% and out within 0.1% of their
-final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (1.11 to 1.24 us) and at
-ff_hot (0.64 to 0.69 us), and wake_after_ramp releases a power-down held through the supply
+final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (1.12 to 1.25 us) and at
+ff_hot (0.65 to 0.70 us), and wake_after_ramp releases a power-down held through the supply
 ramp. Each full-scale figure is the worse of codes -63 and +63.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| pd_supply_typical | <= 1 uA | 0.0022 |  |  |  |  | met, core extracted |
-| pd_supply | <= 10 uA | 0.0022 | 0.0012 | 0.0064 | 0.0012 | 0.278 | met, core extracted |
-| wake_fast | <= 5 us | 0.84 | 1.15 | 1.11 | 0.61 | 0.66 | met, core extracted |
-| wake_quiet | <= 5 us | 0.97 | 1.56 | 1.30 | 0.70 | 0.67 | met, core extracted |
-| wake_mismatch | <= 5 us |  | 1.24 |  |  | 0.69 | met, core extracted |
-| wake_after_ramp | <= 5 us | 0.84 | 1.16 | 1.11 | 0.61 | 0.66 | met, core extracted |
-| wake_fast_trim_full_scale | <= 5 us | 1.50 | 2.02 | 1.85 | 1.21 | 1.14 | met, core extracted |
-| wake_quiet_trim_full_scale | <= 5 us | 1.53 | 2.06 | 1.90 | 1.23 | 1.16 | met, core extracted |
+| pd_supply_typical | <= 1 uA | 0.0022 |  |  |  |  | met, extracted |
+| pd_supply | <= 10 uA | 0.0022 | 0.0012 | 0.0063 | 0.0013 | 0.273 | met, extracted |
+| wake_fast | <= 5 us | 0.86 | 1.19 | 1.15 | 0.62 | 0.68 | met, extracted |
+| wake_quiet | <= 5 us | 0.98 | 1.58 | 1.31 | 0.72 | 0.69 | met, extracted |
+| wake_mismatch | <= 5 us |  | 1.25 |  |  | 0.70 | met, extracted |
+| wake_after_ramp | <= 5 us | 0.86 | 1.19 | 1.15 | 0.62 | 0.68 | met, extracted |
+| wake_fast_trim_full_scale | <= 5 us | 1.70 | 2.27 | 2.07 | 1.39 | 1.31 | met, extracted |
+| wake_quiet_trim_full_scale | <= 5 us | 1.73 | 2.31 | 2.12 | 1.41 | 1.33 | met, extracted |
 
 The trim rows sweep every code at each corner at nominal matching, and search 16 fixed-seed
-mismatch samples at tt, every sample passing. The search found codes from -12 to +17 for
-untrimmed offsets from -1.78 to +1.23 mV.
+mismatch samples at tt, every sample passing. The search found codes from -22 to +25 for
+untrimmed offsets from +2.32 to -2.61 mV.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| trim_lsb | <= 0.2 mV | 0.107 | 0.101 | 0.104 | 0.109 | 0.114 | met |
-| trim_range | >= 5 mV | 6.51 | 6.16 | 6.31 | 6.68 | 6.97 | met |
-| trim_step_min | >= 0.5 LSB | 0.986 | 0.956 | 0.983 | 0.982 | 0.989 | met |
-| trim_step_max | <= 2 LSB | 1.029 | 1.030 | 1.030 | 1.027 | 1.027 | met |
-| trim_residual | <= 0.2 mV | 0.055 (worst of 16) |  |  |  |  | met |
-| trim_residual_temp | <= 0.5 mV | 0.171 (worst of 16) |  |  |  |  | met |
-| trim_quiet | <= 0.3 mV | 0.252 (worst of 16) |  |  |  |  | met |
-| trimmed_function | <= 1 % | 0.142 (worst of 16) |  |  |  |  | met |
+| trim_lsb | <= 0.2 mV | 0.107 | 0.101 | 0.104 | 0.108 | 0.112 | met, extracted |
+| trim_range | >= 5 mV | 6.50 | 6.16 | 6.36 | 6.59 | 6.87 | met, extracted |
+| trim_step_min | >= 0.5 LSB | 0.986 | 0.957 | 0.983 | 0.978 | 0.989 | met, extracted |
+| trim_step_max | <= 2 LSB | 1.029 | 1.028 | 1.030 | 1.027 | 1.027 | met, extracted |
+| trim_residual | <= 0.2 mV | 0.050 (worst of 16) |  |  |  |  | met, extracted |
+| trim_residual_temp | <= 0.5 mV | 0.191 (worst of 16) |  |  |  |  | met, extracted |
+| trim_quiet | <= 0.3 mV | 0.236 (worst of 16) |  |  |  |  | met, extracted |
+| trimmed_function | <= 1 % | 0.138 (worst of 16) |  |  |  |  | met, extracted |
 
 At both full-scale codes, -63 and +63, the binding rows hold at every corner. Each figure is the
 worse of the two codes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| open_loop_gain_trim_full_scale | >= 60 dB | 67.69 | 65.71 | 67.68 | 67.52 | 70.19 | met |
-| phase_margin_fast_trim_full_scale | >= 50 deg | 67.80 | 70.72 | 70.26 | 64.88 | 63.16 | met |
-| phase_margin_quiet_trim_full_scale | >= 50 deg | 82.93 | 81.86 | 84.61 | 80.79 | 82.45 | met |
-| psrr_trim_full_scale | >= 45 dB | 55.48 | 53.65 | 55.11 | 55.56 | 56.60 | met |
-| supply_trim_full_scale | -10 to 10 uA | -0.36 | -0.33 | -0.34 | -0.42 | -0.44 | met |
-| startup_trim_full_scale | <= 10 us | 0 | 0 | 0 | 0 | 0 | met |
-| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.354 | 0.578 | 0.431 | 0.279 | 0.199 | met |
-| mode_change_to_fast_trim_full_scale | <= 2 us | 0.094 | 0.077 | 0.082 | 0.074 | 0.082 | met |
-| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 22.82 |  |  | met (stretch) |
+| open_loop_gain_trim_full_scale | >= 60 dB | 67.66 | 65.71 | 67.85 | 67.18 | 69.81 | met, extracted |
+| phase_margin_fast_trim_full_scale | >= 50 deg | 70.02 | 72.82 | 72.67 | 66.92 | 65.44 | met, extracted |
+| phase_margin_quiet_trim_full_scale | >= 50 deg | 84.42 | 83.30 | 86.55 | 81.64 | 83.49 | met, extracted |
+| psrr_trim_full_scale | >= 45 dB | 55.73 | 53.84 | 55.27 | 55.86 | 56.95 | met, extracted |
+| supply_trim_full_scale | -10 to 10 uA | -0.36 | -0.33 | -0.35 | -0.41 | -0.43 | met, extracted |
+| startup_trim_full_scale | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.358 | 0.583 | 0.426 | 0.293 | 0.208 | met, extracted |
+| mode_change_to_fast_trim_full_scale | <= 2 us | 0.066 | 0.080 | 0.088 | 0.072 | 0.082 | met, extracted |
+| noise_trim_full_scale | <= 25 nV/rtHz |  |  | 22.75 |  |  | met, extracted (stretch) |
 
 The supply row gives the change from code 0 that is largest in size. `signoff/botbuf_crossings.toml`
-holds the binding rows at three crossing corners, with the core extracted:
+holds the binding rows at three crossing corners, with the amplifier and the divider extracted:
 
 | Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
 |---|---|---|---|---|
-| open_loop_gain | >= 60 dB | 64.51 | 70.05 | 67.94 |
-| phase_margin_fast | >= 50 deg | 67.65 | 63.39 | 63.92 |
-| phase_margin_quiet | >= 50 deg | 85.93 | 82.17 | 79.89 |
-| settling_rise | <= 400 ns | 129.7 | 114.4 | 124.5 |
-| settling_fall | <= 400 ns | 106.6 | 117.1 | 117.4 |
+| open_loop_gain | >= 60 dB | 64.43 | 69.65 | 67.72 |
+| phase_margin_fast | >= 50 deg | 69.78 | 65.63 | 65.94 |
+| phase_margin_quiet | >= 50 deg | 87.01 | 83.31 | 80.67 |
+| settling_rise | <= 400 ns | 100.6 | 111.2 | 125.3 |
+| settling_fall | <= 400 ns | 110.3 | 114.2 | 115.4 |
 | startup | <= 10 us | 0 | 0 | 0 |
 
-The verdict of that run is SIGNOFF PASS for `signoff/botbuf.toml`, the crossing configuration
-and the three block configurations. The whole of `.ci/run` took 15 minutes on 8 cores. The other crossing corners
-are run on the schematic outside CI, and their results are in `doc/crossings.txt`.
+The verdict of that run is SIGNOFF PASS for the crossing configuration and for the block
+configurations of the OTA, the bias, the bank, the divider, the trim DAC and the decoder, and
+SIGNOFF OPEN for `signoff/botbuf.toml` (model_agreement) and `signoff/botbuf_macro.toml` (the
+area budget), each with nothing failed outside `signoff/pending`. The whole of `.ci/run` took
+22 minutes on 8 cores. The other crossing corners are run on the schematic outside CI, and
+their last results, from before the macro was drawn, are in `doc/crossings.txt`.
 
 ## Layout
 
@@ -219,17 +223,26 @@ Magic and netgen, and one row on the block. `signoff/botbuf_macro.toml` also run
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-ROWS_BLOCKS
+| botbuf_ota | ota_gain, with the drawn bias and bank beside it | >= 60 dB | 67.90 | 66.15 | 69.96 |
+| botbuf_bias | unit_current, one 8/1 load unit | 6 to 16 uA | 10.06 | 6.69 | 14.65 |
+| botbuf_ccomp | cc_fast, Cc1 | 2.55 to 3.6 pF | 3.12 | 3.50 | 2.76 |
+| botbuf_ccomp | cc_quiet, Cc1 + Cc2 | 7.65 to 10.8 pF | 9.30 | 10.44 | 8.23 |
+| botbuf_fb | divider_ratio, v(inn)/v(out) less 0.5 | -0.1 to 0.1 % | 2e-12 | -4e-12 | -2e-12 |
+| botbuf_trim | full_scale_current, the smaller of sink and source at code +-63 | 2 to 5 uA | 2.61 | 2.25 | 3.11 |
+| botbuf_ctrl | ctrl_levels, worst output's distance from its rail | <= 10 % | 2e-5 | 2e-5 | 2e-5 |
+| botbuf_macro | macro_gain_error, from the macro extracted whole | <= 1 % | 0.018 | 0.085 | 0.064 |
 
 Seven planted faults are checked in CI, each a patch that signoff applies to a copy of the
 project. The start-up sense device's gate moved to vbp in the schematic and the layout must fail
 the startup row. A Cc1 unit drawn onto the Cc2 rail must fail LVS of the bank. Two of the three
 Cc1 units of the folded bank moved to Cc2, in the schematic and the layout alike, pass LVS and
-must fail phase_margin_fast (28.5 degrees at ff_hot in a run while the bank was drawn). A
+must fail phase_margin_fast (30.4 to 37.4 degrees over the five corners in the CI run). A
 decoder that powers down on the reserved code 11 as well as on 10 must fail logic_bench. With
 the hold on sn left out in power-down, in the schematic and the layout alike, the injector
-conducts from the vbp pull to the ng pull, and pd_supply must fail. A trim DAC whose sign
-steering is swapped in its schematic and layout must fail trim_residual. The top-level script
+conducts from the vbp pull to the ng pull, and pd_supply must fail (40.2 to 128.7 uA over the
+five corners). A trim DAC whose sign
+steering is swapped in its schematic and layout must fail trim_residual (6.5 to 9.0 mV in every
+sample). The top-level script
 with the wire that takes vbp to the trim DAC left out must fail LVS of the amplifier and the
 macro. `make picture` renders `doc/layout.png` from the macro's GDS.
 
@@ -259,7 +272,7 @@ checks that the committed decoder netlist is the one that the flow just wrote.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole buffer's function bench at tt, printing its figures |
-| `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner, with the core extracted (the op bench probes devices by their schematic names, so run it with `signoff sim signoff/botbuf.toml op --schematic`) |
+| `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner, with the amplifier and the divider extracted (the op bench probes devices by their schematic names, so run it with `signoff sim signoff/botbuf.toml op --schematic`) |
 | `make crossings` | the op, startup, loopgain, dcgain and settle benches at the crossing corners, written to `doc/crossings.txt` |
 | `make mode` | the mode and trim decoder from `rtl/botbuf_ctrl.sv` through the stock flow (`flow/build.sh`), its routed GDS in `build/gds` and its netlist in `spice/botbuf_ctrl.spice`, written by `scripts/ctrl_spice.py` from the routed database; it reruns only when its sources change |
 | `make logic` | the decoder's self-checking Icarus testbench over every code of the nine pins, which prints `failures = N` |
