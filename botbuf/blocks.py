@@ -112,10 +112,11 @@ def wiring(setting):
     if any(line.lower().startswith("x") and "botbuf_" in line.lower() for line in amplifier):
         return {}
     total = net_capacitance(amplifier)
+    netlist = setting.netlist.read_text()
     for line in subcircuit_body("botbuf_amp"):
         fields = [field for field in line.split() if "=" not in field]
         block = fields[-1]
-        ports = re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$", setting.netlist.read_text())
+        ports = re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$", netlist)
         if not ports:
             raise BlockError(f"{setting.netlist} holds no subcircuit {block}")
         own = net_capacitance(subcircuit_body(block, setting.netlist))

@@ -135,7 +135,7 @@ def draw_amplifier(layout, blocks):
     return amp, dict(ctrl=placed_ctrl, trim=placed_trim, bias=placed_bias, ota=placed_ota, cc=placed_cc), fb_box, fb_pins, (h_bottom, h_top), v0_left, v0_width
 
 
-def route(layout, amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width):
+def route(amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width):
     """Run every wire between the blocks through three channels and two met4 runs over the OTA."""
     ctrl, trim, bias, ota, cc = (placed[key] for key in ("ctrl", "trim", "bias", "ota", "cc"))
     h_bottom, h_top = channel_h
@@ -196,7 +196,7 @@ def route(layout, amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width):
         y = h.trunks[net]
         box(amp, "met3", 0, y - WIDE / 2, min(pin.along for pin in h.pins if pin.net == net), y + WIDE / 2)
         ports[net + "_pin"] = ("met3", 0.4, y)
-    return ports, h, v1
+    return ports
 
 
 def over_ota(amp, ota, cc, fb_pins, v1_left, top):
@@ -229,6 +229,15 @@ def over_ota(amp, ota, cc, fb_pins, v1_left, top):
     return ports
 
 
+def label_edge_pins(cell, ota, ctrl):
+    """Label inp at the OTA's top edge and the mode and trim pins at the decoder's bottom edge."""
+    metal, x, y, _ = ota.pin("inp", "top")
+    label(cell, metal, "inp", x, y)
+    for net in PAD_PINS:
+        metal, x, y, _ = ctrl.pin(net, "bottom")
+        label(cell, metal, net, x, y)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the Botbuf amplifier and macro into build/gds.")
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn blocks and the output")
@@ -240,7 +249,7 @@ def main():
     blocks = {name: Block(layout, arguments.gds, name) for name in BLOCKS}
     amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width = draw_amplifier(layout, blocks)
     print(f"amplifier: channels at y = {channel_h[0]:.2f} to {channel_h[1]:.2f}")
-    ports, h, v1 = route(layout, amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width)
+    ports = route(amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width)
     top = placed["ota"].box.top
     ports.update(over_ota(amp, placed["ota"], placed["cc"], fb_pins, fb_box.right, top))
 
@@ -249,13 +258,9 @@ def main():
     for net in ("inn", "tap", "out", "vss"):
         metal, x, y = ports[net]
         label(amp, metal, net, x, y)
-    metal, x, y, _ = ota.pin("inp", "top")
-    label(amp, metal, "inp", x, y)
     metal, x, y = ports["vdd_pin"]
     label(amp, metal, "vdd", x, y)
-    for net in PAD_PINS:
-        metal, x, y, _ = ctrl.pin(net, "bottom")
-        label(amp, metal, net, x, y)
+    label_edge_pins(amp, ota, ctrl)
     for net in ("nr", "ng", "sn"):
         metal, x, y, _ = bias.pin(net, "top")
         label(amp, metal, net, x, y)
@@ -269,11 +274,7 @@ def main():
     for net, key in (("vdd", "vdd_pin"), ("vss", "vss_pin"), ("out", "out_pin")):
         metal, x, y = ports[key]
         label(macro, metal, net, x, y)
-    metal, x, y, _ = ota.pin("inp", "top")
-    label(macro, metal, "inp", x, y)
-    for net in PAD_PINS:
-        metal, x, y, _ = ctrl.pin(net, "bottom")
-        label(macro, metal, net, x, y)
+    label_edge_pins(macro, ota, ctrl)
     devices.boundary(macro, 0, 0, snap(box_all.right), snap(top))
 
     out = Path(arguments.gds)

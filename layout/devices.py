@@ -226,6 +226,17 @@ class Buses:
                     raise ValueError(f"buses {net} and {other} at y = {y} are too close")
 
 
+def spread(counts, slots):
+    """Order names over slots so that each lands as evenly as its count allows."""
+    placed = dict.fromkeys(counts, 0)
+    order = []
+    for slot in range(slots):
+        name = max(counts, key=lambda n: (counts[n] * (slot + 1) / slots - placed[n], counts[n]))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
 def bus(cell, y, left, right, metal="met2", width=0.32):
     """Draw a horizontal bus."""
     box(cell, metal, left, y - width / 2, right, y + width / 2)

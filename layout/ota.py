@@ -1,6 +1,6 @@
 """Botbuf OTA layout."""
 
-from devices import CONTACT, CONTACT_PITCH, Buses, box, boundary, bus, cuts, label, mos_row, snap, tap_ring, via_stack, wire
+from devices import CONTACT, CONTACT_PITCH, Buses, box, boundary, bus, cuts, label, mos_row, snap, spread, tap_ring, via_stack, wire
 
 # Finger width, length and count per device
 SIZES = {
@@ -95,17 +95,6 @@ def split_row(source, first, second):
     gates.append(source)
     columns.append(source)
     return gates, columns
-
-
-def spread(counts, slots):
-    """Order nets over slots so that each lands as evenly as its count allows."""
-    placed = dict.fromkeys(counts, 0)
-    order = []
-    for slot in range(slots):
-        net = max(counts, key=lambda n: (counts[n] * (slot + 1) / slots - placed[n], counts[n]))
-        placed[net] += 1
-        order.append(net)
-    return order
 
 
 def unit_row(source, gate, devices):

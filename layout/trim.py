@@ -1,6 +1,6 @@
 """Botbuf offset trim DAC layout."""
 
-from devices import CONTACT, CONTACT_PITCH, SD_WIDTH, Buses, boundary, box, bus, cuts, label, mos_row, snap, tap_ring, via_stack, wire
+from devices import CONTACT, CONTACT_PITCH, SD_WIDTH, Buses, boundary, box, bus, cuts, label, mos_row, snap, spread, tap_ring, via_stack, wire
 
 RING = 0.47
 
@@ -93,17 +93,6 @@ def bar(cell, x, y, length, w=1.0):
         box(cell, "met1", low - 0.05, y + 0.02, low + 2.05, y + w - 0.02)
         centres.append((snap(low + 1.0), snap(y + w / 2)))
     return centres
-
-
-def spread(counts, slots):
-    """Order names over slots so that each lands as evenly as its count allows."""
-    placed = dict.fromkeys(counts, 0)
-    order = []
-    for slot in range(slots):
-        name = max(counts, key=lambda n: (counts[n] * (slot + 1) / slots - placed[n], counts[n]))
-        placed[name] += 1
-        order.append(name)
-    return order
 
 
 def array_plan():
