@@ -486,16 +486,21 @@ On a 40 x 40 um die the stock sky130hd power grid stopped with PDN-0185, because
 fitted at its 27.2 um pitch, and the first decoders sat on 60 x 60 um and then 34.5 x 35.4 um
 dies sized for one strap pair on met4 and met5. The decoder now has a power grid script of its
 own, met1 rails and one met2 strap pair, so nothing lands on met4 or met5 beside the MIM
-blocks. The die (17.48 x 34.68 um) is set by the pins: sixteen outputs three met3 tracks apart
-on the right edge and nine inputs four met2 tracks apart on the bottom edge.
+blocks. The die (25.76 x 16.32 um) fills the corner under the feedback divider. Its width is
+set by the pins on the bottom edge: sixteen outputs two met2 tracks apart, quiet and quiet_n,
+and the supply strap pair. The nine inputs sit two met3 tracks apart on the left edge.
 
 Placement density with 25 pins
 ------------------------------
 
 On the 34.5 x 35.4 um core the stock flow's port buffers and the decoder's cells filled about
 34% of the rows, above the old target density of 0.3, and placement stopped. The target
-density was raised to 0.6. The flow now keeps port buffers out, and the eighteen cells fill
-about a quarter of the present rows.
+density was raised to 0.6. The flow now keeps port buffers out.
+
+On the 25.76 x 16.32 um die the floorplan snaps the core to whole rows from the die's origin
+(IFP-0028 moved a core edge asked for at 1.36 um to 2.72 um), so 4 rows of 52 sites remain and
+the eighteen cells fill about 40% of them. Global placement then found the target density of
+0.35 too low and raised it to 0.42 on its own (GPL-0302), so the target is now 0.5.
 
 Testbench reference off by two bits
 -----------------------------------
@@ -770,6 +775,17 @@ Trim fault on the schematic only
 The trim_sign_swapped fault swapped the sign steering in the schematic alone. Once the rows
 ran the drawn DAC, the fault could no longer reach them. The patch now swaps the same gates in
 trim.py and in the schematic, and the fault rebuilds the layout.
+
+Trim DAC gate pads beside the decoder's outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The low trim DAC first put its gate pads 1.9 um apart. In a trial build with the earlier
+floorplan, where a vertical channel took the decoder's outputs across to the DAC, dac1 to
+dac0_n then landed 0.05 to 0.37 um from the decoder's outputs of the same nets. The channel set
+two via2 cuts of one net on one trunk that partly overlapped, and DRC of the amplifier found
+via2 longer than 0.2 um and closer than 0.2 um (via2.1a, via2.2). The pads now sit 2.04 um
+apart. The present floorplan drops each decoder output straight down on met2 and turns it onto
+its pad on met3, which needs only that the pads be more than a via's landing apart.
 
 Decoder pins and buffers
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -24,6 +24,8 @@ GAP = 1.0
 CHANNEL_H = 10.0
 CHANNEL_V1 = 5.0
 CHANNEL_V2 = 3.0
+DROP_CLEARANCE = 1.2
+DROP_WIDTH = 0.3
 
 
 class Block:
@@ -102,21 +104,20 @@ class Placed:
 
 
 def draw_amplifier(layout, blocks):
-    """Place the blocks in two rows with a channel between them, and the divider at the OTA's inn pad."""
+    """Place the DAC and the bias in a lower row, and above the channel the decoder under the divider, the OTA and the bank."""
     amp = layout.create_cell("botbuf_amp")
     ota, ccomp, bias, trim, ctrl, fb = (blocks[name] for name in BLOCKS)
 
-    # Place the lower row: decoder, trim DAC and bias, with the bias turned so that its pins face up
-    v0_left = ctrl.outline.width()
-    v0_width = 2.6 + len(DIGITAL) * 0.95
-    placed_ctrl = Placed(amp, ctrl, 0, 0)
-    placed_trim = Placed(amp, trim, snap(v0_left + v0_width), 0)
+    # Place the lower row right of the decoder's outputs, with the bias turned so that its pins face up
+    drops = [x for net, _, x, _ in ctrl.pins if net in DIGITAL]
+    placed_trim = Placed(amp, trim, snap(max(drops) + DROP_CLEARANCE), 0)
     placed_bias = Placed(amp, bias, snap(placed_trim.box.right + GAP + 2.0), 0, rotation=270)
-    lower_top = max(placed_trim.box.top, placed_bias.box.top, placed_ctrl.box.top)
+    lower_top = max(placed_trim.box.top, placed_bias.box.top)
 
-    # Place the upper row above the channel: divider, OTA and bank, tops aligned
+    # Place the upper row above the channel: decoder, OTA and bank, tops of the OTA and bank aligned
     h_bottom = snap(lower_top + GAP)
     h_top = snap(h_bottom + CHANNEL_H)
+    placed_ctrl = Placed(amp, ctrl, 0, h_top + GAP)
     ota_x = snap(fb.outline.width() + CHANNEL_V1)
     placed_ota = Placed(amp, ota, ota_x, h_top + GAP)
     top = placed_ota.box.top
@@ -126,42 +127,46 @@ def draw_amplifier(layout, blocks):
         cc_y = h_top + GAP
     placed_cc = Placed(amp, ccomp, cc_x, cc_y)
 
-    # Align the divider's inn pad with the OTA's, so that inn is one straight wire
+    # Align the divider's inn pad with the OTA's, so that inn is one straight wire, above the decoder
     inn = placed_ota.pin("inn", "left")
     fb_inn = [p for p in fb.pins if p[0] == "inn"][0]
     fb_y = snap(inn[2] - fb_inn[3])
+    if fb_y < placed_ctrl.box.top + GAP:
+        sys.exit(f"Error: the divider at y = {fb_y} overlaps the decoder, whose top is at {placed_ctrl.box.top}")
     fb_box = db.DBox(0, fb_y, fb.outline.width(), fb_y + fb.outline.height())
     fb_pins = {p[0]: (p[1], snap(p[2]), snap(p[3] + fb_y)) for p in fb.pins}
-    return amp, dict(ctrl=placed_ctrl, trim=placed_trim, bias=placed_bias, ota=placed_ota, cc=placed_cc), fb_box, fb_pins, (h_bottom, h_top), v0_left, v0_width
+    return amp, dict(ctrl=placed_ctrl, trim=placed_trim, bias=placed_bias, ota=placed_ota, cc=placed_cc), fb_box, fb_pins, (h_bottom, h_top)
 
 
-def route(amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width):
-    """Run every wire between the blocks through three channels and two met4 runs over the OTA."""
+def drop(cell, x, top, y, edge):
+    """A decoder output: met2 down from its pin to the pad's level, then met3 right to the DAC's edge."""
+    box(cell, "met2", x - DROP_WIDTH / 2, y - DROP_WIDTH / 2, x + DROP_WIDTH / 2, top)
+    via_stack(cell, x, y, "met2", "met3")
+    box(cell, "met3", x - 0.25, y - 0.25, edge - 0.15, y + 0.25)
+    via_stack(cell, edge - 0.4, y, "met2", "met3")
+    box(cell, "met2", edge - 0.55, y - DROP_WIDTH / 2, edge + 0.35, y + DROP_WIDTH / 2)
+
+
+def route(amp, placed, fb_box, fb_pins, channel_h):
+    """Run every wire between the blocks: the decoder's drops, two channels and two met4 runs over the OTA."""
     ctrl, trim, bias, ota, cc = (placed[key] for key in ("ctrl", "trim", "bias", "ota", "cc"))
     h_bottom, h_top = channel_h
     ports = {}
 
-    # Decoder to trim DAC, with pd and pd_n carried on up to the horizontal channel
-    v0 = Channel("decoder to DAC", False, v0_left, v0_left + v0_width)
+    # Drop each decoder output past the channel into its pad on the DAC's left edge
     for net in DIGITAL:
-        metal, x, y, _ = ctrl.pin(net, "right")
-        v0.add(net, y, "lo", metal, edge=ctrl.box.right)
-        metal, x, y, _ = trim.pin(net, "left")
-        v0.add(net, y, "hi", metal, edge=trim.box.left)
-    v0.assign()
-    risers = {}
-    for net in ("pd", "pd_n"):
-        risers[net] = (v0.trunks[net], snap(h_bottom - 0.6))
-        v0.exit(net, h_bottom - 0.6)
-    v0.draw(amp)
+        _, x, y, _ = ctrl.pin(net, "bottom")
+        _, _, pad_y, _ = trim.pin(net, "left")
+        drop(amp, x, y, pad_y, trim.box.left)
 
-    # Divider and bias side: the vertical channel between the divider and the OTA
+    # Divider side: the vertical channel between the divider and the OTA
     v1_left, v1_right = fb_box.right, ota.box.left
     v1 = Channel("divider to OTA", False, v1_left, v1_right, wide=SUPPLIES)
     for net in ("tap", "vss"):
         metal, x, y = fb_pins[net]
         v1.add(net, y, "lo", metal, edge=v1_left)
     v1.assign()
+    risers = {}
     for net in ("tap", "vss"):
         risers[net] = (v1.trunks[net], snap(h_top + 0.6))
         v1.exit(net, h_top + 0.6)
@@ -176,12 +181,12 @@ def route(amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width):
 
     # Horizontal channel: every net between the rows
     h = Channel("between the rows", True, h_bottom, h_top, wide=SUPPLIES)
-    for block in (ota, cc):
+    for block in (ota, cc, ctrl):
         for net, pins in block.pins.items():
             for metal, x, y, edge in pins:
                 if edge == "bottom" and net in ("vdd", "vss", "vbp", "quiet", "quiet_n", "pd", "pd_n"):
                     h.add(net, x, "hi", metal, edge=block.box.bottom)
-    for block in (trim, bias, ctrl):
+    for block in (trim, bias):
         for net, pins in block.pins.items():
             for metal, x, y, edge in pins:
                 if edge == "top" and net in ("vdd", "vss", "vbp", "quiet", "quiet_n", "pd", "pd_n", "tap"):
@@ -230,11 +235,11 @@ def over_ota(amp, ota, cc, fb_pins, v1_left, top):
 
 
 def label_edge_pins(cell, ota, ctrl):
-    """Label inp at the OTA's top edge and the mode and trim pins at the decoder's bottom edge."""
+    """Label inp at the OTA's top edge and the mode and trim pins at the decoder's left edge."""
     metal, x, y, _ = ota.pin("inp", "top")
     label(cell, metal, "inp", x, y)
     for net in PAD_PINS:
-        metal, x, y, _ = ctrl.pin(net, "bottom")
+        metal, x, y, _ = ctrl.pin(net, "left")
         label(cell, metal, net, x, y)
 
 
@@ -247,9 +252,9 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     blocks = {name: Block(layout, arguments.gds, name) for name in BLOCKS}
-    amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width = draw_amplifier(layout, blocks)
+    amp, placed, fb_box, fb_pins, channel_h = draw_amplifier(layout, blocks)
     print(f"amplifier: channels at y = {channel_h[0]:.2f} to {channel_h[1]:.2f}")
-    ports = route(amp, placed, fb_box, fb_pins, channel_h, v0_left, v0_width)
+    ports = route(amp, placed, fb_box, fb_pins, channel_h)
     top = placed["ota"].box.top
     ports.update(over_ota(amp, placed["ota"], placed["cc"], fb_pins, fb_box.right, top))
 

@@ -11,12 +11,13 @@ PITCH = SIDE + GAP
 RING = 0.47
 INSET = 0.125
 
-# Fold the units into three rows of four, bottom row first
-# Cc1 and Cc2 share their centroid, and the dummies fill the three sites left over.
+# Fold the units into three rows of three, bottom row first
+# Cc1 lies on the diagonal, so Cc1 and Cc2 share their centroid. The square leaves no site for a
+# dummy, and the bank needs no matching beyond its -15% to +20% rows.
 ARRAY = [
-    ["dummy", "plate", "rz", "plate"],
-    ["plate", "rz", "plate", "dummy"],
-    ["dummy", "plate", "rz", "plate"],
+    ["rz", "plate", "plate"],
+    ["plate", "rz", "plate"],
+    ["plate", "plate", "rz"],
 ]
 
 # Run one top-plate rail below, between and above the rows, alternating rz and plate
@@ -73,28 +74,11 @@ def draw_array(cell):
             x = ARRAY_LEFT + column * PITCH
             centre_x = x + SIDE / 2
             devices.mim_unit(cell, x, bottom, SIDE, strips=3)
-            if net == "dummy":
-                continue
             rail = row if RAILS[row] == net else row + 1
             y = rail_y(rail)
             edge = bottom + 1.0 if rail == row else bottom + SIDE - 1.0
             box(cell, "met4", centre_x - STUB_WIDTH / 2, y, centre_x + STUB_WIDTH / 2, edge)
             reach[rail] = max(reach.get(rail, 0.0), centre_x + STUB_WIDTH / 2)
-
-        # Tie each dummy's top plate to out in the gap beside it
-        # The via3 must land on plate metal outside the capm, and the gap has room for it.
-        for column, net in enumerate(nets):
-            if net != "dummy":
-                continue
-            x = ARRAY_LEFT + column * PITCH
-            centre_y = bottom + SIDE / 2
-            if column + 1 < columns:
-                via_x = x + SIDE + GAP / 2
-                box(cell, "met4", x + SIDE - 1.2, centre_y - 0.5, via_x + 0.25, centre_y + 0.5)
-            else:
-                via_x = x - GAP / 2
-                box(cell, "met4", via_x - 0.25, centre_y - 0.5, x + 1.2, centre_y + 0.5)
-            via_stack(cell, via_x, centre_y, "met3", "met4")
 
     # Run the rails out to their met3 columns
     half = RAIL_WIDTH / 2

@@ -1,13 +1,13 @@
 """Botbuf offset trim DAC layout."""
 
-from devices import CONTACT, CONTACT_PITCH, SD_WIDTH, Buses, boundary, box, bus, cuts, label, mos_row, snap, spread, tap_ring, via_stack, wire
+from devices import CONTACT, CONTACT_PITCH, SD_WIDTH, Buses, boundary, box, cuts, label, mos_row, snap, spread, tap_ring, via_stack, wire
 
 RING = 0.47
 
 # The ring sits inset by its implant's overhang, so that every shape stays inside the outline
 INSET = 0.125
 RAIL = INSET + RING / 2
-WIDTH = 120.3
+WIDTH = 156.0
 TRACK = 0.32
 
 # Unit array: 10 finger columns of 0.5/10 units, 24 unit rows between dummy rows
@@ -21,32 +21,44 @@ CONTACT_ROW = 12
 CONTACT_GAP = 0.37
 DUMMY_GAP = 0.47
 ARRAY_X = 13.8
-ARRAY_Y = 36.0
+ARRAY_Y = 17.11
+BUS_PITCH = 0.46
 
 # Group of each couple of drain slots, point-symmetric about the array centre
 GROUPS = {"g5": 8, "g4": 4, "g3": 2, "g2": 1, "pg": 20}
 BUS_ORDER = ["pg", "g0", "g1", "g2", "g3", "g4", "g5"]
 
-# Trunks on met3 over the steering column; vbp apart, so that its top pad clears tap's
+# Trunks on met3 over the steering column
 TRUNK_NETS = ["bus", "g0", "g1", "g2", "g3", "g4", "g5", "pg", "vdd", "na", "sd", "tap"]
-TRUNKS = dict({net: snap(1.9 + 0.8 * index) for index, net in enumerate(TRUNK_NETS)}, vbp=13.1)
-
-# Left edge of the mirror, bars and array, right of the chain risers
-MIRROR_X = 13.3
-RISERS = {"sdd": 12.75, "sod": 12.3}
+TRUNKS = {net: snap(1.9 + 0.8 * index) for index, net in enumerate(TRUNK_NETS)}
 
 # Steering strips, bottom to top: (first gate, second gate)
 STRIPS = [("pd_n", "pd"), ("sink", "source")] + [(f"dac{k}", f"dac{k}_n") for k in range(5, -1, -1)]
-STRIP_BASE = 12.0
-STRIP_HEIGHT = 5.33
-PAD_GAP = 2.2
 
-# Reference and degeneration bars
+# Gate pads two steps of 2.04 um a strip, so that a strip is as tall as its two pads
+PAD_BASE = 3.06
+PAD_PITCH = 2.04
+JOG_X = 1.4
+
+# Reference and degeneration bars: two columns of nine, mirror images about the gap between them
 BAR_L = 67.0
-BAR_X = 16.8
-BAR_Y = 10.2
+BAR_X = 13.1
+BAR_Y = 1.1
 BAR_PITCH = 1.4
+BAR_ROWS = 9
+BAR_GAP = 1.0
 HEAD = 2.16
+
+# Tier over the bars: sink mirror, reference pair and diode, with their tracks over the top bars.
+# It clears the bars by the 0.48 um that a poly resistor keeps from other poly and diffusion.
+TIER_Y = 13.95
+LEVELS = [snap(TIER_Y - 0.455 - 0.5 * index) for index in range(5)]
+MIRROR_LEVELS = {"sd": LEVELS[0], "sdd": LEVELS[1], "sod": LEVELS[2], "tap": LEVELS[3]}
+XN_LEVELS = {"vss": LEVELS[0], "nr": LEVELS[1], "pg": LEVELS[2], "na": LEVELS[4]}
+MIRROR_X = 41.5
+MIRROR_ORDER = "ABABBABA"
+MIRROR_TAPS = (1, 3, 5)
+XN_X = 118.3
 
 
 def left_pad(cell, net, y):
@@ -66,6 +78,13 @@ def via23(cell, x, y):
     box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     box(cell, "met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
     box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def riser(cell, x, low, high):
+    """met3 riser between two met2 tracks."""
+    via23(cell, x, low)
+    via23(cell, x, high)
+    wire(cell, "met3", [(x, low), (x, high)], width=0.5)
 
 
 def tap_bar(cell, left, bottom, right, top, kind, metal=True):
@@ -236,7 +255,7 @@ def draw_array(cell):
 
     # Drop every track onto its own met1 bus above the array
     first_bus = snap(top_band[1] + 0.45)
-    levels = {net: snap(first_bus + 0.55 * index) for index, net in enumerate(BUS_ORDER)}
+    levels = {net: snap(first_bus + BUS_PITCH * index) for index, net in enumerate(BUS_ORDER)}
     spans = {}
     for (column, net), x in tracks.items():
         y = levels[net]
@@ -249,19 +268,20 @@ def draw_array(cell):
 
 
 def draw_steering(cell, wires):
-    """Draw the steering strips beside their pads; returns the level of the vdd pad."""
+    """Draw the steering strips under their pads, every strip's first gate jogged on met1 from its pad."""
     nwell_low = nwell_high = None
     tap_x = 9.5
     for index, (first, second) in enumerate(STRIPS):
-        base = snap(STRIP_BASE + index * STRIP_HEIGHT)
-        tracks = [snap(base + 0.3), snap(base + 0.76), snap(base + 1.22)]
-        y = snap(base + 1.68)
-        gates = {first: snap(base + 2.96), second: snap(base + 2.96 + PAD_GAP)}
-        left_pad(cell, first, gates[first])
+        pad = snap(PAD_BASE + 2 * index * PAD_PITCH)
+        gates = {first: snap(pad + PAD_PITCH - 0.46), second: snap(pad + PAD_PITCH)}
+        base = snap(gates[first] - 2.655)
+        tracks = [base, snap(base + 0.46), snap(base + 0.92)]
+        y = snap(base + 1.375)
+        left_pad(cell, first, pad)
         left_pad(cell, second, gates[second])
 
         if first == "pd_n":
-            buses = {"na": tracks[0], "pg": tracks[1], "vss": tracks[2]}
+            buses = {"vss": tracks[0], "na": tracks[1], "pg": tracks[2]}
             rows = [
                 mos_row(cell, 2.0, y, "nfet", 0.42, 0.5, ["pd"], ["vss", "na"], buses, gates),
                 mos_row(cell, 6.3, y, "pfet", 0.42, 0.5, ["pd_n"], ["pg", "vdd"], dict(buses, vdd=None), gates),
@@ -277,7 +297,7 @@ def draw_steering(cell, wires):
             plan = [(rows[0], ["tap", "bus", "sd"], ["source", "sink"]), (rows[1], ["tap", "bus", "sd"], ["sink", "source"])]
         else:
             group = "g" + first[3]
-            buses = {"bus": tracks[0], group: tracks[1], "vss": tracks[2]}
+            buses = {"vss": tracks[0], "bus": tracks[1], group: tracks[2]}
             rows = [
                 mos_row(cell, 2.0, y, "nfet", 0.42, 1, [second], ["vss", group], buses, gates),
                 mos_row(cell, 3.9, y, "nfet", 0.42, 1, [first], [group, "bus"], buses, gates, lvt=True),
@@ -286,14 +306,23 @@ def draw_steering(cell, wires):
             box(cell, "nsdm", rows[0].right, y - 0.125, rows[1].left, y + 0.545)
             plan = [(rows[0], ["vss", group], [second]), (rows[1], [group, "bus"], [first]), (rows[2], [group, "bus"], [second])]
 
-        # Run the gate wires from the pads, the tracks out to the trunks and vss to the ring
+        # Wire the columns to their tracks and the gates from their pads
         for row, columns, names in plan:
             for x, net in zip(row.sd_x, columns):
                 wires.add(net, buses[net], x)
             for x, net in zip(row.gate_x, names):
                 wires.add(net, gates[net], x)
-        for net in (first, second):
-            wires.add(net, gates[net], 0.35)
+        wires.add(second, gates[second], 0.35)
+
+        # Jog the first gate's line down to its pad, so that a strip is as tall as its two pads
+        wires.add(first, gates[first], JOG_X)
+        wires.add(first, pad, 0.35)
+        wires.add(first, pad, JOG_X)
+        for level in (pad, gates[first]):
+            via_stack(cell, JOG_X, level, "met1", "met2")
+        box(cell, "met1", JOG_X - 0.13, pad, JOG_X + 0.13, gates[first])
+
+        # Run the tracks out to the trunks and vss to the ring
         for net, level in buses.items():
             if net == "vss":
                 wires.add(net, level, RAIL)
@@ -305,158 +334,176 @@ def draw_steering(cell, wires):
         nwell_low = low if nwell_low is None else nwell_low
         nwell_high = high
 
-    # Draw the PMOS column's n-well and tap, strapped to the vdd wire below
-    vdd_y = snap(STRIP_BASE - 0.16 - PAD_GAP)
+    # Place vss and vdd above the last strip's pads
+    vss_y = snap(PAD_BASE + 2 * len(STRIPS) * PAD_PITCH)
+    vdd_y = snap(vss_y + PAD_PITCH)
+    left_pad(cell, "vss", vss_y)
+    via_stack(cell, RAIL, vss_y, "met1", "met2")
+    left_pad(cell, "vdd", vdd_y)
+    wires.add("vdd", vdd_y, 0.35)
+    wires.add("vdd", vdd_y, TRUNKS["vdd"])
+    via23(cell, TRUNKS["vdd"], vdd_y)
+
+    # Draw the PMOS column's n-well and tap, strapped to the vdd wire above
     box(cell, "nwell", 6.0, nwell_low, 10.1, nwell_high)
     tap_bar(cell, tap_x, nwell_low + 0.25, tap_x + 0.41, nwell_high - 0.25, "n")
-    box(cell, "met1", tap_x + 0.045, vdd_y - 0.16, tap_x + 0.365, nwell_low + 0.25)
+    box(cell, "met1", tap_x + 0.045, nwell_high - 0.25, tap_x + 0.365, vdd_y + 0.16)
     via_stack(cell, tap_x + 0.205, vdd_y, "met1", "met2")
     wires.add("vdd", vdd_y, tap_x + 0.205)
-    return vdd_y
+
+
+def draw_bars(cell, wires):
+    """Draw the two columns of bars and join them; returns the top bars' inner head centres and the nr track."""
+    columns = [BAR_X, snap(BAR_X + BAR_L + 2 * HEAD + BAR_GAP)]
+    ends = {}
+    for column, x in enumerate(columns):
+        for row in range(BAR_ROWS):
+            left, right = bar(cell, x, snap(BAR_Y + row * BAR_PITCH), BAR_L)
+            ends[(column, row)] = (left, right) if column == 0 else (right, left)
+    left, right = snap(BAR_X - HEAD), snap(columns[1] + BAR_L + HEAD)
+    low, high = BAR_Y, snap(BAR_Y + (BAR_ROWS - 1) * BAR_PITCH + 1.0)
+    box(cell, "rpm", left - 0.2, low - 0.2, right + 0.2, high + 0.2)
+    # Reach the bars' implant into the ring's, which would otherwise sit 0.27 um from it (psdm.1)
+    box(cell, "psdm", left - 0.11, RAIL, right + 0.11, high + 0.11)
+    box(cell, "npc", left - 0.095, low - 0.095, right + 0.095, high + 0.095)
+
+    # Join each column the same way: reference pairs at the inner ends, the chain on alternate ends
+    def join(column, side, first, second):
+        (x1, y1), (x2, y2) = ends[(column, first)][side], ends[(column, second)][side]
+        box(cell, "met1", x1 - 0.5, y1, x1 + 0.5, y2)
+
+    for column in (0, 1):
+        for first in (0, 2, 4, 6):
+            join(column, 1, first, first + 1)
+        for first in (1, 3, 5, 7):
+            join(column, 0, first, first + 1)
+
+    # Tie the outer vss heads to the bottom ring on a met2 riser, and the outer nr heads to one nr track
+    nr_y = snap(BAR_Y + BAR_PITCH + 1.0 + (BAR_PITCH - 1.0) / 2)
+    for column, outward in ((0, -1), (1, 1)):
+        hx = ends[(column, 0)][0][0]
+        x = snap(hx + 0.7 * outward)
+        for row in (0, 3):
+            via_stack(cell, x, ends[(column, row)][0][1], "met1", "met2")
+        via_stack(cell, x, RAIL, "met1", "met2")
+        box(cell, "met2", x - 0.16, RAIL, x + 0.16, ends[(column, 3)][0][1])
+        x = snap(hx - 0.3 * outward)
+        via_stack(cell, x, nr_y, "met1", "met2")
+        wires.add("nr", nr_y, x)
+    return ends[(0, BAR_ROWS - 1)][1], ends[(1, BAR_ROWS - 1)][1], nr_y
+
+
+def draw_mirror(cell, wires, starts):
+    """Interdigitate the sink mirror over the top bars, with substrate taps at its ends and in three gaps.
+
+    The bottom ring is more than 15 um from the mirror's upper edge, so the taps keep every unit within latch-up
+    reach, placed symmetrically about the middle so that both sides see the same.
+    """
+    sd_gate = snap(TIER_Y + 2 + 0.41 + 0.45)
+    taps = [snap(MIRROR_X - 0.71)]
+    x = MIRROR_X
+    previous = None
+    for index, unit in enumerate(MIRROR_ORDER):
+        columns = ["sdd", "sd"] if unit == "A" else ["sod", "tap"]
+        row = mos_row(cell, x, TIER_Y, "nfet", 2, 8, ["sd"], columns, MIRROR_LEVELS, {"sd": sd_gate})
+        for column_x, net in zip(row.sd_x, columns):
+            wires.add(net, MIRROR_LEVELS[net], column_x)
+        wires.add("sd", sd_gate, row.gate_x[0])
+        if previous:
+            box(cell, "nsdm", previous.right, TIER_Y - 0.125, row.left, TIER_Y + 2.125)
+        if index in MIRROR_TAPS or index == len(MIRROR_ORDER) - 1:
+            taps.append(snap(row.right + 0.3))
+            x = snap(row.right + 1.01)
+            previous = None
+        else:
+            x = snap(row.right + 0.3)
+            previous = row
+    for tap in taps:
+        tap_bar(cell, tap, TIER_Y, tap + 0.41, TIER_Y + 2, "p", metal=False)
+
+    # Land the mirror sources on the chains' first heads, and take sd and tap to their trunks
+    for net, (hx, _) in zip(("sdd", "sod"), starts):
+        via_stack(cell, hx, MIRROR_LEVELS[net], "met1", "met2")
+        wires.add(net, MIRROR_LEVELS[net], hx)
+    for net, level in (("sd", MIRROR_LEVELS["sd"]), ("tap", MIRROR_LEVELS["tap"]), ("sd", sd_gate)):
+        wires.add(net, level, TRUNKS[net])
+        via23(cell, TRUNKS[net], level)
+
+
+def draw_reference(cell, wires, nr_y):
+    """Draw the reference pair and diode beside the array, with the feed units above them; returns where pg rises and the feed sits."""
+    na_gate = snap(TIER_Y + 16 + 0.41 + 0.45)
+    xn2 = mos_row(cell, XN_X, TIER_Y, "nfet", 16, 4, ["na", "na"], ["nr", "pg", "nr"], XN_LEVELS, {"na": na_gate}, lvt=True)
+    sub_tap = snap(xn2.right + 0.38)
+    tap_bar(cell, sub_tap, TIER_Y, sub_tap + 0.41, TIER_Y + 16, "p")
+    box(cell, "met1", sub_tap + 0.045, XN_LEVELS["vss"] - 0.16, sub_tap + 0.365, TIER_Y)
+    via_stack(cell, sub_tap + 0.205, XN_LEVELS["vss"], "met1", "met2")
+    wires.add("vss", XN_LEVELS["vss"], sub_tap + 0.205)
+    xn1_columns = ["vss", "na", "vss", "na", "vss"]
+    xn1 = mos_row(cell, snap(sub_tap + 0.41 + 0.3), TIER_Y, "nfet", 8, 4, ["na"] * 4, xn1_columns, XN_LEVELS, {"na": na_gate})
+    for row, columns in ((xn2, ["nr", "pg", "nr"]), (xn1, xn1_columns)):
+        for column_x, net in zip(row.sd_x, columns):
+            wires.add(net, XN_LEVELS[net], column_x)
+        for gate_x in row.gate_x:
+            wires.add("na", na_gate, gate_x)
+    wires.add("vss", XN_LEVELS["vss"], WIDTH - RAIL)
+    via_stack(cell, WIDTH - RAIL, XN_LEVELS["vss"], "met1", "met2")
+
+    # Take na along the bars to its trunk and up to the gate line, and nr down to the bars' nr track
+    wires.add("na", XN_LEVELS["na"], TRUNKS["na"])
+    via23(cell, TRUNKS["na"], XN_LEVELS["na"])
+    na_x = snap(sub_tap + 0.205)
+    wires.add("na", XN_LEVELS["na"], na_x)
+    wires.add("na", na_gate, na_x)
+    riser(cell, na_x, XN_LEVELS["na"], na_gate)
+    nr_x = snap(xn2.sd_x[0] + 1.15)
+    wires.add("nr", nr_y, nr_x)
+    wires.add("nr", XN_LEVELS["nr"], nr_x)
+    riser(cell, nr_x, nr_y, XN_LEVELS["nr"])
+
+    # Draw the feed units over the pair in a well joined to the array's, on na and a vdd track above the gate line
+    levels = {"na": na_gate, "vdd": snap(na_gate + 0.5)}
+    feed_y = snap(levels["vdd"] + 0.455)
+    feed_tap = XN_X
+    feed_columns = ["vdd", "na", "vdd", "na", "vdd"]
+    vbp_gate = snap(feed_y + 4 + 0.41 + 0.45)
+    feed = mos_row(cell, snap(feed_tap + 0.71), feed_y, "pfet", 4, 8, ["vbp"] * 4, feed_columns, levels, {"vbp": vbp_gate}, lvt=True)
+    for column_x, net in zip(feed.sd_x, feed_columns):
+        wires.add(net, levels[net], column_x)
+    for gate_x in feed.gate_x:
+        wires.add("vbp", vbp_gate, gate_x)
+    tap_low = snap(feed_y - 0.9)
+    box(cell, "nwell", snap(XN_X - 1.0), tap_low - 0.18, feed.right + 0.3, feed_y + 4 + 0.18)
+    tap_bar(cell, feed_tap, tap_low, feed_tap + 0.41, feed_y + 4, "n")
+    tap_bar(cell, feed_tap + 0.41, tap_low, feed.right, snap(tap_low + 0.42), "n", metal=False)
+    via_stack(cell, feed_tap + 0.205, levels["vdd"], "met1", "met2")
+    wires.add("vdd", levels["vdd"], feed_tap + 0.205)
+
+    # Raise pg from the pair's drain track past the feed row
+    pg_x = snap(xn2.sd_x[1] + 0.8)
+    wires.add("pg", XN_LEVELS["pg"], pg_x)
+    via23(cell, pg_x, XN_LEVELS["pg"])
+    return {"pg_x": pg_x, "tap": feed_tap, "top": feed_y + 4, "vbp": (feed.gate_x[1], vbp_gate)}
 
 
 def draw(layout):
     cell = layout.create_cell("botbuf_trim")
     wires = Buses(TRACK)
 
-    # Draw the steering column with its pads on the left edge
-    vdd_y = draw_steering(cell, wires)
-    vss_y = snap(STRIP_BASE - 0.16)
-    left_pad(cell, "vdd", vdd_y)
-    left_pad(cell, "vss", vss_y)
-    via_stack(cell, RAIL, vss_y, "met1", "met2")
-    wires.add("vdd", vdd_y, 0.35)
-    wires.add("vdd", vdd_y, TRUNKS["vdd"])
-    via23(cell, TRUNKS["vdd"], vdd_y)
-
-    # Interdigitate the sink mirror over the bottom track stack
-    levels = {"vdd": 1.1, "na": 1.6, "tap": 2.1, "sd": 2.6, "sdd": 3.1, "sod": 3.6}
-    row_y = 4.1
-    sd_gate, vbp_gate = 7.0, 9.0
-    order = "ABABBABA"
-    x = MIRROR_X
-    previous = None
-    for unit in order:
-        columns = ["sdd", "sd"] if unit == "A" else ["sod", "tap"]
-        row = mos_row(cell, x, row_y, "nfet", 2, 8, ["sd"], columns, levels, {"sd": sd_gate})
-        for column_x, net in zip(row.sd_x, columns):
-            wires.add(net, levels[net], column_x)
-        wires.add("sd", sd_gate, row.gate_x[0])
-        if previous:
-            box(cell, "nsdm", previous.right, row_y - 0.125, row.left, row_y + 2.125)
-        previous = row
-        x = snap(row.right + 0.3)
-    mirror_right = previous.right
-
-    # Draw the feed units in their own well, with a tap column and a tap bar below the row
-    well_left = snap(mirror_right + 0.36)
-    feed_tap = snap(well_left + 0.3)
-    feed_x = snap(feed_tap + 0.41 + 0.3)
-    feed_columns = ["vdd", "na", "vdd", "na", "vdd"]
-    feed = mos_row(cell, feed_x, row_y, "pfet", 4, 8, ["vbp"] * 4, feed_columns, levels, {"vbp": vbp_gate}, lvt=True)
-    for column_x, net in zip(feed.sd_x, feed_columns):
-        wires.add(net, levels[net], column_x)
-    for gate_x in feed.gate_x:
-        wires.add("vbp", vbp_gate, gate_x)
-    box(cell, "nwell", well_left, 2.95, feed.right + 0.3, row_y + 4 + 0.18)
-    tap_bar(cell, feed_tap, 3.2, feed_tap + 0.41, row_y + 4, "n")
-    tap_bar(cell, feed_tap + 0.41, 3.2, feed.right, 3.62, "n", metal=False)
-    box(cell, "met1", feed_tap + 0.045, levels["vdd"] - 0.16, feed_tap + 0.365, 3.3)
-    via_stack(cell, feed_tap + 0.205, levels["vdd"], "met1", "met2")
-    wires.add("vdd", levels["vdd"], feed_tap + 0.205)
-
-    # Take the tier's nets out to their trunks
-    for net in ("vdd", "na", "tap", "sd"):
-        wires.add(net, levels[net], TRUNKS[net])
-        via23(cell, TRUNKS[net], levels[net])
-    wires.add("sd", sd_gate, TRUNKS["sd"])
-    via23(cell, TRUNKS["sd"], sd_gate)
-    wires.add("vbp", vbp_gate, TRUNKS["vbp"])
-    via23(cell, TRUNKS["vbp"], vbp_gate)
-
-    # Lay the bars side by side: sink degeneration, source degeneration, then the reference pairs
-    ends = []
-    for index in range(18):
-        ends.append(bar(cell, BAR_X, snap(BAR_Y + index * BAR_PITCH), BAR_L))
-    bar_low, bar_high = BAR_Y, snap(BAR_Y + 17 * BAR_PITCH + 1.0)
-    box(cell, "rpm", BAR_X - HEAD - 0.2, bar_low - 0.2, BAR_X + BAR_L + HEAD + 0.2, bar_high + 0.2)
-    box(cell, "psdm", BAR_X - HEAD - 0.11, bar_low - 0.11, BAR_X + BAR_L + HEAD + 0.11, bar_high + 0.11)
-    box(cell, "npc", BAR_X - HEAD - 0.095, bar_low - 0.095, BAR_X + BAR_L + HEAD + 0.095, bar_high + 0.095)
-
-    # Join the chains on alternate ends and the reference pairs at their left ends
-    def join(side, first, second):
-        (x1, y1), (x2, y2) = ends[first][side], ends[second][side]
-        box(cell, "met1", x1 - 0.5, y1, x1 + 0.5, y2)
-
-    for start in (0, 5):
-        join(1, start, start + 1)
-        join(0, start + 1, start + 2)
-        join(1, start + 2, start + 3)
-        join(0, start + 3, start + 4)
-    for start in (10, 12, 14, 16):
-        join(0, start, start + 1)
-
-    # Bring the mirror sources to the chains on met1 risers left of the mirror
-    for net, index in (("sdd", 0), ("sod", 5)):
-        x = RISERS[net]
-        hx, hy = ends[index][0]
-        wires.add(net, levels[net], x)
-        via_stack(cell, x, levels[net], "met1", "met2")
-        wire(cell, "met1", [(x, levels[net]), (x, hy), (hx, hy)])
-
-    # Collect the right-hand vss heads on a met1 riser and the nr heads on a met2 riser
-    right_head = ends[0][1][0]
-    vss_x = snap(BAR_X + BAR_L + HEAD + 0.6)
-    nr_x = right_head
-    xn_levels = {"vss": 10.3, "nr": 10.8, "pg": 11.3, "na": 11.8}
-    vss_heads = [4, 9, 10, 13, 14, 17]
-    nr_heads = [11, 12, 15, 16]
-    for index in vss_heads:
-        hx, hy = ends[index][1]
-        box(cell, "met1", hx, hy - 0.3, vss_x + 0.15, hy + 0.3)
-    box(cell, "met1", vss_x - 0.15, xn_levels["vss"] - 0.16, vss_x + 0.15, ends[17][1][1] + 0.3)
-    via_stack(cell, vss_x, xn_levels["vss"], "met1", "met2")
-    wires.add("vss", xn_levels["vss"], vss_x)
-    for index in nr_heads:
-        via_stack(cell, nr_x, ends[index][1][1], "met1", "met2")
-    box(cell, "met2", nr_x - 0.16, xn_levels["nr"], nr_x + 0.16, ends[16][1][1])
-    wires.add("nr", xn_levels["nr"], nr_x)
-
-    # Place the reference pair and diode beside the bars, with a substrate tap column between them
-    xn_y = 12.3
-    na_gate = 29.2
-    xn2 = mos_row(cell, snap(vss_x + 2.74), xn_y, "nfet", 16, 4, ["na", "na"], ["nr", "pg", "nr"], xn_levels, {"na": na_gate}, lvt=True)
-    sub_tap = snap(xn2.right + 0.38)
-    tap_bar(cell, sub_tap, xn_y, sub_tap + 0.41, xn_y + 16, "p")
-    box(cell, "met1", sub_tap + 0.045, xn_levels["vss"] - 0.16, sub_tap + 0.365, xn_y)
-    via_stack(cell, sub_tap + 0.205, xn_levels["vss"], "met1", "met2")
-    wires.add("vss", xn_levels["vss"], sub_tap + 0.205)
-    xn1_columns = ["vss", "na", "vss", "na", "vss"]
-    xn1 = mos_row(cell, snap(sub_tap + 0.41 + 0.3), xn_y, "nfet", 8, 4, ["na"] * 4, xn1_columns, xn_levels, {"na": na_gate})
-    for row, columns in ((xn2, ["nr", "pg", "nr"]), (xn1, xn1_columns)):
-        for column_x, net in zip(row.sd_x, columns):
-            wires.add(net, xn_levels[net], column_x)
-        for gate_x in row.gate_x:
-            wires.add("na", na_gate, gate_x)
-    wires.add("vss", xn_levels["vss"], WIDTH - RAIL)
-    via_stack(cell, WIDTH - RAIL, xn_levels["vss"], "met1", "met2")
+    # Draw the steering column with its pads on the left edge, the bars, the mirror and the reference
+    draw_steering(cell, wires)
+    sdd_head, sod_head, nr_y = draw_bars(cell, wires)
+    draw_mirror(cell, wires, (sdd_head, sod_head))
+    feed = draw_reference(cell, wires, nr_y)
 
     # Draw the unit array
     array = draw_array(cell)
 
-    # Raise na from the bottom tier through the pair's track to its gate line
-    na_x, pg_x = snap(xn2.gate_x[0] + 1.7), snap(xn2.gate_x[1] - 0.8)
-    for y in (levels["na"], xn_levels["na"], na_gate):
-        wires.add("na", y, na_x)
-        via23(cell, na_x, y)
-    wire(cell, "met3", [(na_x, levels["na"]), (na_x, na_gate)], width=0.5)
-
-    # Raise pg from the pair's drain track to the array's pg bus
+    # Raise pg to the array's pg bus
+    pg_x = feed["pg_x"]
     pg_level = array["levels"]["pg"]
-    wires.add("pg", xn_levels["pg"], pg_x)
-    via23(cell, pg_x, xn_levels["pg"])
     via_stack(cell, pg_x, pg_level, "met1", "met3")
-    wire(cell, "met3", [(pg_x, xn_levels["pg"]), (pg_x, pg_level)], width=0.5)
+    wire(cell, "met3", [(pg_x, XN_LEVELS["pg"]), (pg_x, pg_level)], width=0.5)
 
     # Run the array buses out to the trunks on met1
     for net, y in array["levels"].items():
@@ -466,13 +513,17 @@ def draw(layout):
         box(cell, "met1", TRUNKS[net] - 0.16, y - 0.13, high + 0.16, y + 0.13)
         via_stack(cell, TRUNKS[net], y, "met1", "met3")
 
-    # Run the array's vdd band out to the vdd trunk
-    band_y = snap(sum(array["bottom_band"]) / 2)
+    # Run the array's top vdd band out to the vdd trunk and over to the feed tap
+    band_low, band_high = array["top_band"]
+    band_y = snap((band_low + band_high) / 2)
     box(cell, "met1", TRUNKS["vdd"] - 0.16, band_y - 0.25, array["left"], band_y + 0.25)
     via_stack(cell, TRUNKS["vdd"], band_y, "met1", "met3")
+    tap_right = snap(feed["tap"] + 0.365)
+    box(cell, "met1", array["right"], band_low, tap_right, band_high)
+    box(cell, "met1", snap(feed["tap"] + 0.045), feed["top"], tap_right, band_high)
 
     # Set the height above the array buses
-    height = snap(array["top"] + 1.2 + RING + INSET)
+    height = snap(array["top"] + 0.14 + RING + INSET)
 
     # Draw each trunk from its lowest to its highest landing
     spans = {}
@@ -486,18 +537,19 @@ def draw(layout):
     low, high = spans["vdd"]
     spans["vdd"] = (low, max(high, band_y))
     spans["tap"] = (spans["tap"][0], height - 0.35)
-    spans["vbp"] = (spans["vbp"][0], height - 0.35)
     for net, (low, high) in spans.items():
         wire(cell, "met3", [(TRUNKS[net], low), (TRUNKS[net], high)], width=0.5)
 
-    # Place the top pads: tap and vbp on their trunks, vdd onto the array band, vss onto the ring
-    for net in ("tap", "vbp"):
-        top_pad(cell, net, TRUNKS[net], height)
-        via_stack(cell, TRUNKS[net], height - 0.35, "met2", "met3")
+    # Place the top pads: tap on its trunk, vbp over the feed, vdd onto the array band, vss onto the ring
+    top_pad(cell, "tap", TRUNKS["tap"], height)
+    via_stack(cell, TRUNKS["tap"], height - 0.35, "met2", "met3")
+    vbp_x, vbp_gate = feed["vbp"]
+    top_pad(cell, "vbp", vbp_x, height)
+    box(cell, "met2", vbp_x - 0.16, vbp_gate, vbp_x + 0.16, height - 0.35)
     vdd_x = array["centre"][4]
     top_pad(cell, "vdd", vdd_x, height)
-    box(cell, "met2", vdd_x - 0.16, array["top_band"][0] + 0.2, vdd_x + 0.16, height - 0.35)
-    via_stack(cell, vdd_x, array["top_band"][0] + 0.4, "met1", "met2")
+    box(cell, "met2", vdd_x - 0.16, band_low + 0.2, vdd_x + 0.16, height - 0.35)
+    via_stack(cell, vdd_x, band_low + 0.4, "met1", "met2")
     vss_top = array["centre"][6]
     top_pad(cell, "vss", vss_top, height)
     via_stack(cell, vss_top, height - RAIL, "met1", "met2")

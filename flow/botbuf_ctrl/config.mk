@@ -27,13 +27,14 @@ export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 
 # Fixed floorplan
-# The die height is set by the 16 outputs on the right edge at three met3 tracks apart, with
-# room at both corners to keep them 1.5 um from the bottom and top pins. The width is set by
-# the nine inputs on the bottom edge at four met2 tracks apart.
-# The 18 cells then fill a quarter of the rows, just under the target density.
-export DIE_AREA  = 0 0 17.48 34.68
-export CORE_AREA = 0.92 2.72 16.56 32.64
-export PLACE_DENSITY = 0.35
+# The die fills the corner under the feedback divider, 56 sites wide and 6 rows tall. Its width
+# is set by the bottom edge: 16 outputs two met2 tracks apart, the two mode outputs four tracks
+# apart, then the supply strap pair 1.5 um clear of them. The core leaves one row free above
+# and below, as the flow snaps the core to whole rows, and the 18 cells fill about 40% of the
+# 4 rows that remain.
+export DIE_AREA  = 0 0 25.76 16.32
+export CORE_AREA = 0.92 2.72 24.84 13.6
+export PLACE_DENSITY = 0.5
 
 # Own grid and pins, nothing above met3
 export PDN_TCL       = $(BOTBUF_ROOT)/flow/botbuf_ctrl/pdn.tcl
