@@ -32,7 +32,7 @@ Block diagram
                                                          ^ tap, one unit below out
                       vbp --> [botbuf_trim: 63 units] ---+
 
-Every block is drawn, and the buffer is one hard macro, 239.78 x 150.42 um, with a LEF abstract
+Every block is drawn, and the buffer is one hard macro, 216.41 x 133.13 um, with a LEF abstract
 for integration (see Layout).
 
 Ports
@@ -104,10 +104,10 @@ Output
    over the capacitor corners. The stability and settling figures hold for that load.
 
 Macro
-   Place Botbuf as the hard macro ``botbuf``, 239.78 x 150.42 um, from ``build/gds/botbuf.gds``
-   with its LEF abstract ``build/lef/botbuf.lef``, both written by ``make layout``. vdd and
-   vss are met3 pins at the left edge, inp a met3 pin and out a met4 pin at the top edge, and
-   the mode and trim pins met2 pins at the bottom edge. Every other shape lies under
+   Place Botbuf as the hard macro ``botbuf``, 216.41 x 133.13 um, from ``build/gds/botbuf.gds``
+   with its LEF abstract ``build/lef/botbuf.lef``, both written by ``make layout``. vdd, vss
+   and the mode and trim pins are met3 pins at the left edge, and inp a met3 pin and out a
+   met4 pin at the top edge. Every other shape lies under
    obstructions up to met4, so route over the macro on met5 only.
 
 Mode and trim pins
@@ -672,6 +672,6 @@ extracted from their layout.
 
 .. figure:: layout.png
 
-   The macro, rendered from its GDS by ``make picture``: the decoder, the trim DAC and the
-   bias in the lower row, the divider, the OTA and the compensation bank in the upper row, and
+   The macro, rendered from its GDS by ``make picture``: the trim DAC and the bias in the lower
+   row, the divider over the decoder, the OTA and the compensation bank in the upper row, and
    the channel of wires between them.

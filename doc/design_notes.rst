@@ -845,3 +845,14 @@ went away with the drawn amplifier. The model bench now reads, for each of the a
 nets, the capacitance of the amplifier's extraction less what the blocks' extractions hold on
 the ports that the net joins (1.3 fF on inn, 7.6 fF on o1, 13.5 fF on out and 22.8 fF on vbp
 at tt), and puts it on that net in the OTA's and the divider's runs.
+
+Macro over its area budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro as first drawn measured 239.78 x 150.42 um, 36,067 um2 against a budget of
+30,000 um2. The OTA and the 3 by 4 bank set a 240 um upper row, and the lower row was as tall
+as the trim DAC (64.7 um) and as wide as the decoder, a channel for its sixteen outputs, the
+DAC and the bias. The bank now holds its nine units in three rows of three with no dummy, the
+DAC lays its bars in two columns under its array (156.0 x 44.2 um), and the decoder, on a
+25.76 x 16.32 um die in the corner under the divider, drops its outputs straight down to the
+DAC's pads. The macro is 216.41 x 133.13 um, 28,812 um2 (``doc/records/macro_area.txt``).

@@ -362,7 +362,8 @@ The plan to draw the divider, the trim DAC, the decoder and the wiring, and to e
 amplifier as one cell, was reviewed by reading the plan, the benches and the drawn core, with
 no simulation. The plan's review calls the first three cases M1 to M3, and they are listed
 here as L1 to L3 because M1 to M4 above are the model's. L4 and L5 are the repairs that the
-reviews of the drawn core asked for.
+reviews of the drawn core asked for, and L6 came from the area of the first drawing of the
+macro.
 
 .. list-table::
    :header-rows: 1
@@ -410,4 +411,17 @@ reviews of the drawn core asked for.
      - ``doc/model_records.txt`` was written before the trim DAC was in the buffer.
      - ``make records`` was run again on the drawn blocks, and the file names its commit.
      - ``doc/model_records.txt``
+   * - L6
+     - The macro as first drawn was 36,067 um2 against its 30,000 um2 budget. The OTA and the
+       3 by 4 bank side by side made the upper row 240 um wide, and the trim DAC (64.7 um
+       tall) and the decoder with its channel set a lower row that no placement of the
+       blocks as drawn could shorten (``doc/records/macro_area.txt``).
+     - The bank keeps its nine units in three rows of three with Cc1 on the diagonal and gives
+       up the three dummy sites, which T6 allows because the bank needs no matching beyond
+       its -15% to +20% rows. The trim DAC lays its bars in two columns under the array
+       (156.0 x 44.2 um). The decoder is routed on a 25.76 x 16.32 um die under the divider,
+       and its outputs drop straight to the DAC. The macro is 216.41 x 133.13 um, 28,812 um2.
+     - goal botbuf.area_um2 of ``signoff/botbuf_macro.toml``; rows cc_fast and cc_quiet of
+       the bank and full_scale_current of the DAC; faults cc1_one_unit,
+       bank_unit_on_wrong_rail and trim_sign_swapped, which follow the new blocks
 

@@ -199,28 +199,28 @@ edges.
 |---|---|---|---|
 | botbuf_ota | 97.79 x 73.69 | 7205.7 | pair A B B A A B B A with dummies, mirror A B B A over B A A B, M5, M5b, M7a and M7b from one row of 8/1 unit fingers, the M6 halves spread along one row |
 | botbuf_bias | 47.70 x 37.76 | 1801.2 | PMOS mirror D A B D in 8/1 fingers, the load units' finger, NMOS pair D B B A B B D in one row |
-| botbuf_ccomp | 108.23 x 73.38 | 7941.7 | nine 1 pF MIM units and three dummies in 3 rows of 4, Cc1 and Cc2 on one centroid |
+| botbuf_ccomp | 84.88 x 73.38 | 6227.7 | nine 1 pF MIM units in 3 rows of 3, Cc1 on the diagonal, so Cc1 and Cc2 share one centroid |
 | botbuf_fb | 26.00 x 54.40 | 1414.4 | eight 5 kohm bars A B A B A B A B between dummy bars, Cf above them |
-| botbuf_trim | 120.30 x 64.73 | 7787.6 | 191 unit fingers in one array, each binary group and the reference diode on the array's centroid, dummies around it; sink mirror A B A B B A B A; bars side by side |
-| botbuf_ctrl | 17.48 x 34.68 | 606.2 | routed by the stock flow with a power grid of met1 rails and met2 straps |
-| botbuf (macro) | 239.78 x 150.42 | 36067 | the blocks above and the wiring between them |
+| botbuf_trim | 156.00 x 44.24 | 6902.2 | 191 unit fingers in one array, each binary group and the reference diode on the array's centroid, dummies around it; sink mirror A B A B B A B A; bars side by side in two mirrored columns |
+| botbuf_ctrl | 25.76 x 16.32 | 420.4 | routed by the stock flow with a power grid of met1 rails and met2 straps |
+| botbuf (macro) | 216.41 x 133.13 | 28812 | the blocks above and the wiring between them |
 
-The areas are the lvs figures CELL.area_um2 of the CI run named under Results. The macro is 20%
-over its budget of 30,000 um2 and is listed in `signoff/pending`: the blocks alone take
-26,720 um2, and the OTA and the folded bank side by side set its width
-(`doc/records/macro_area.txt`).
+The areas are the lvs figures CELL.area_um2 of the CI run named under Results. The macro meets
+its budget of 30,000 um2 with 4% to spare. The first drawing was 36,067 um2, and
+`doc/records/macro_area.txt` gives the attempts.
 
-The lower row holds the decoder, the trim DAC and the bias, turned so that its pins face up, and
-the upper row the divider, the OTA and the bank, with a channel of met3 tracks and met2 drops
-between the rows. The divider's inn pad meets the OTA's inn pad with one straight wire, so the
-divider abuts the amplifier and every wire of the macro lies inside one of the two extracted
-cells. A vertical channel takes the decoder's sixteen outputs to the DAC, and o1 and out leave
-their OTA trunks on met4 for the bank and the divider. The bias block labels nr, ng and sn at
-the amplifier's level, where the benches read them in the schematic and in the extraction alike.
+The lower row holds the trim DAC and the bias, turned so that its pins face up, and the upper
+row the divider, the OTA and the bank, with a channel of met3 tracks and met2 drops between the
+rows. The decoder sits in the corner under the divider, and each of its sixteen outputs drops
+straight down past the channel on met2 and turns onto its DAC pad on met3. The divider's inn pad
+meets the OTA's inn pad with one straight wire, so the divider abuts the amplifier and every
+wire of the macro lies inside one of the two extracted cells. o1 and out leave their OTA trunks
+on met4 for the bank and the divider. The bias block labels nr, ng and sn at the amplifier's
+level, where the benches read them in the schematic and in the extraction alike.
 
-The macro's pins are vdd and vss on met3 at the left edge, inp on met3 and out on met4 at the top
-edge, and mode1, mode0 and trim6 to trim0 on met2 at the bottom edge. The LEF abstract puts every
-other shape under obstructions.
+The macro's pins are vdd and vss on met3 and mode1, mode0 and trim6 to trim0 on met3 at the left
+edge, and inp on met3 and out on met4 at the top edge. The LEF abstract puts every other shape
+under obstructions.
 
 Each drawn block, the amplifier and the macro have their own configuration of kind analog at tt,
 ss_cold and ff_hot, which runs DRC in the kit's KLayout deck and in Magic's full rules, LVS with
