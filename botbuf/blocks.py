@@ -315,9 +315,20 @@ def bank(setting, quiet, point):
     return admittance(setting, "bank", "Botbuf model: compensation bank", elements, [("o1", point["o1_v"]), ("out", point["out_v"])], quiet)
 
 
-def divider(setting, quiet, point):
+def divider_elements(setting, point):
+    """The divider with what the amplifier hangs on its tap: the trim DAC, its decoder and the wiring."""
     elements = [line for line in subcircuit_body("botbuf") if re.match(r"(?i)xfb\s", line)]
-    elements += wiring_lines(setting, ["inn"])
+
+    # Load tap as the amplifier does, with vbp held at rest to bias the DAC
+    # The DAC's output and the wiring on tap take some of the lead that Cf gives. Left out, the
+    # model's late ringing of the step came out 20 to 35% small.
+    elements += [line for line in subcircuit_body("botbuf_amp") if re.match(r"(?i)(xtrim|xctrl)\s", line)]
+    elements.append(f"vhold vbp 0 dc {point['vbp_v']:.9g}")
+    return elements + wiring_lines(setting, ["inn", "tap"])
+
+
+def divider(setting, quiet, point):
+    elements = divider_elements(setting, point)
     return admittance(setting, "divider", "Botbuf model: feedback divider", elements, [("out", point["out_v"]), ("inn", point["inn_v"])], quiet)
 
 
@@ -455,6 +466,38 @@ def tail_capacitance(frequency, common, tail_pole, mirror_pole, low=1e5, top=3e7
     return float(capacity)
 
 
+def tail_share(frequency, bias_drive, tail_pole, mirror_pole, current, low=1e5, top=3e7):
+    """Relative change of the tail current for 1 V on vbp, from the current into a held o1 when vbp moves.
+
+    A change dI of the tail current splits evenly between the pair, so o1 draws
+    a + dI (m(f) - 1) t(f) / 2, where a is its current at low frequency. dI is fitted by least
+    squares from low to top. M7b carries its current through the fast-mode switch, so M7's own
+    share of the bias is smaller than the tail's.
+    """
+    band = (frequency >= low) & (frequency <= top)
+    if band.sum() < 6:
+        raise BlockError("too few AC points to fit the tail's share of the bias")
+    shape = (1 / (1 + 1j * frequency[band] / mirror_pole) - 1) / (1 + 1j * frequency[band] / tail_pole) / 2
+    excess = bias_drive[band] - conductance(frequency, bias_drive)
+    change = float(np.real(np.vdot(shape, excess)) / np.real(np.vdot(shape, shape)))
+    if not change < 0:
+        raise BlockError(f"the tail current rose by {change * 1e6:.3g} uA for 1 V on vbp")
+    return change / current
+
+
+def ota_capacitance(frequency, ota, hertz=MID_HZ):
+    """The OTA's capacitance matrix over NODES, without the entries that carry a stage's transfer.
+
+    vbp's entries into inp and inn stay. vbp moves the tail current, so the tail moves under the
+    pair's gates, and their capacitance draws the current.
+    """
+    inp, inn, o1, out, vbp = range(len(NODES))
+    matrix = np.imag(at_frequency(frequency, ota, hertz)) / (2 * math.pi * hertz)
+    for drawn, driven in ((o1, inp), (o1, inn), (out, inp), (out, inn), (o1, vbp)):
+        matrix[drawn, driven] = 0.0
+    return matrix
+
+
 def capacitance(frequency, admittance, hertz=MID_HZ):
     return float(np.imag(at_frequency(frequency, admittance, hertz))) / (2 * math.pi * hertz)
 
@@ -475,16 +518,12 @@ def characterise(setting, quiet, level):
     load_hz, load_y = load(setting, point)
     inp, inn, o1, out, vbp = range(len(NODES))
 
-    # Capacitances of the OTA, leaving out the stages' own transfers
-    matrix = np.imag(at_frequency(frequency, ota, MID_HZ)) / (2 * math.pi * MID_HZ)
-    for drawn, driven in ((o1, inp), (o1, inn), (out, inp), (out, inn), (o1, vbp), (inp, vbp), (inn, vbp)):
-        matrix[drawn, driven] = 0.0
-
     # Pair, tail and mirror
     stage = -ota[:, o1, inn]
     first_stage = Curve(first["vid"], first["sink"])
     tail_pole, mirror_pole = pair_poles(frequency, stage)
     tail = tail_capacitance(frequency, ota[:, o1, inp] + ota[:, o1, inn], tail_pole, mirror_pole)
+    share = tail_share(frequency, ota[:, o1, vbp], tail_pole, mirror_pole, tail_current(first_stage))
     mirror = Curve(first["mirror_v"], (tail_current(first_stage) + first["sink"]) / 2)
     vid = point["inp_v"] - point["inn_v"]
 
@@ -505,7 +544,8 @@ def characterise(setting, quiet, level):
         g1=conductance(frequency, ota[:, o1, o1]),
         bias_gm_o1=conductance(frequency, ota[:, o1, vbp]),
         bias_gm_out=conductance(frequency, ota[:, out, vbp]),
-        capacitance=matrix,
+        tail_share=share,
+        capacitance=ota_capacitance(frequency, ota),
         rz=float(np.real(series)),
         cc=-1 / (2 * math.pi * 1e7 * float(np.imag(series))),
         c_bank_o1=capacitance(bank_hz, bank_y[:, 0, 0] + bank_y[:, 1, 0]),

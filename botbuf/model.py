@@ -121,8 +121,8 @@ class Parameters:
     current charges the mirror's diode node d1, whose capacitance is
     mirror_capacitance and whose current mirror(v(d1)) M4 copies. The first stage sinks M4's
     current less M2's from o1. The second stage sinks second_stage(v(o1), v(out)) from out. The
-    bias line vbp moves M7's current and the tail's. capacitance is the OTA's own matrix over
-    NODES, with the wiring between blocks.
+    bias line vbp moves M7's current, and the tail current by tail_share of itself for each volt.
+    capacitance is the OTA's own matrix over NODES, with the wiring between blocks.
     """
 
     rest: tuple
@@ -135,6 +135,7 @@ class Parameters:
     g1: float
     bias_gm_o1: float
     bias_gm_out: float
+    tail_share: float
     capacitance: np.ndarray
     rz: float
     cc: float
@@ -158,7 +159,7 @@ class Parameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ModelError(f"parameter {name} = {value!r} must be a positive number")
-        for name in ["tail_capacitance", "bias_gm_o1", "bias_gm_out", "c_bank_o1", "c_bank_out", "c_divider_out", "c_divider_inn"]:
+        for name in ["tail_capacitance", "bias_gm_o1", "bias_gm_out", "tail_share", "c_bank_o1", "c_bank_out", "c_divider_out", "c_divider_inn"]:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ModelError(f"parameter {name} = {value!r} must be a finite number")
@@ -210,11 +211,6 @@ class Parameters:
         return tail_current(self.first_stage)
 
     @property
-    def bias_share(self):
-        """Relative change of M7's current, and the tail's, for 1 V on vbp."""
-        return -self.bias_gm_out / self.pull_up
-
-    @property
     def dc_gain(self):
         return (self.gm1 / self.g1) * (self.gm2 / (self.g2 + 1 / (self.rf + self.rg)))
 
@@ -262,7 +258,7 @@ class Circuit:
         The tail follows each gate in proportion to that side's current, so it moves at the
         current-weighted slope of the gates, and its capacitance draws that much from the tail.
         """
-        scale = 1 + self.p.bias_share * (vbp - self.p.rest[VBP])
+        scale = 1 + self.p.tail_share * (vbp - self.p.rest[VBP])
         split = self.p.first_stage(inp - inn)
         one, two = scale * (self.p.tail_current + split) / 2, scale * (self.p.tail_current - split) / 2
         total = one + two

@@ -71,6 +71,7 @@ def main():
     show("pull_up_ua", rise.pull_up * 1e6)
     show("tail_pole_mhz", rise.tail_pole_hz / 1e6)
     show("tail_pf", rise.tail_capacitance * 1e12)
+    show("tail_share_per_v", rise.tail_share)
     show("mirror_pole_mhz", rise.mirror_pole_hz / 1e6)
     show("cc_pf", rise.cc * 1e12)
     show("rz_kohm", rise.rz / 1e3)

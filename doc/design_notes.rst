@@ -832,10 +832,11 @@ time at 107 ns (model_agreement 20.3%). With every capacitor of the amplifier's 
 out the transistors read 100.6 ns, and with only those on inn left out 104.0 ns, so the
 undershoot comes from the OTA's own capacitance on inn (13.5 fF to the tail and 10.3 fF to d1),
 which Cf had not been sized against. Cf grew from a 15.66 um to a 17.0 um square (0.50 to
-0.59 pF), and the rising step at tt now settles in about 104 ns. The model still puts the late
-ringing 20 to 35% below the transistors', and no Cf from 0.50 to 0.59 pF holds model_agreement
-at all five corners: at 17.0 um it misses at ff_hot on the falling step (model 83.5 ns,
-transistors 107.7 ns). The sweep is in doc/records/model_agreement_6.txt, and the row is open.
+0.59 pF), and the rising step at tt now settles in about 104 ns. The model then put the late
+ringing 20 to 35% below the transistors', and no Cf from 0.50 to 0.59 pF held model_agreement
+at all five corners: at 17.0 um it missed at ff_hot on the falling step (model 83.5 ns,
+transistors 107.7 ns). The sweep is in the sixth model agreement record, and the terms that the
+model lacked are in "Late ringing short in the model" below.
 
 Model block runs without the amplifier's wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -856,3 +857,34 @@ DAC and the bias. The bank now holds its nine units in three rows of three with 
 DAC lays its bars in two columns under its array (156.0 x 44.2 um), and the decoder, on a
 25.76 x 16.32 um die in the corner under the divider, drops its outputs straight down to the
 DAC's pads. The macro is 216.41 x 133.13 um, 28,812 um2 (``doc/records/macro_area.txt``).
+
+Late ringing short in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model rang 20 to 35% less than the extracted macro late in the step, and it did so for a
+10 mV step at out as well, so the miss was linear. At ff_hot about out = 0.6 V the transistors'
+second lobe reached 1.26 per mil of the step and the model's 0.81, and the transistors kept a
+slow tail of 0.10 per mil that decayed with vbp, where the model had almost none. Three terms
+were missing from the block runs.
+
+The divider's run had nothing on tap, while the amplifier hangs the trim DAC's output and the
+tap wiring there. That capacitance takes some of the lead that Cf gives (0.516 pF read with it
+at ff_hot, 0.524 pF without). The divider's run now holds the trim DAC and its decoder on tap,
+with vbp held at rest to bias the DAC, and the wiring on tap.
+
+The OTA's entries from vbp into inp and inn (about 0.37 pF at 1 MHz) were dropped from the
+capacitance matrix with the stages' transfers. When out moves, M7's gate-drain capacitance kicks
+vbp, the tail current and the tail follow, and the pair's gate capacitance sends the current
+into inn, where the loop turns it into an error at out through Rf while vbp recovers. The two
+entries now stay in the matrix.
+
+The tail current moved with vbp by M7's relative share. M7b carries its current through the
+fast-mode switch, so the tail's own share is about 15% larger, the same from 1 to 20 MHz. The
+model bench now fits it from o1's current when vbp moves, through the tail's and the mirror's
+poles, and prints it as tail_share_per_v.
+
+With the three terms the small step's second lobe reads 1.19 per mil and its slow tail 0.087 per
+mil, and model_agreement is met at every corner, 1.2 to 4.4% (the seventh model agreement
+record), and at ff_hot and ff_cold on the macro redrawn within its area budget, 1.8 and 1.4%. The falling steps at ff_cold and ff_hot still ring to 0.92 and 1.25 times the band in
+the transistors, so their 0.1% times can still jump with a change that moves the ringing by a
+few percent.

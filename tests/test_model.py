@@ -32,7 +32,7 @@ def integrator(gm1=GM1, cc=CC, sink=1.0, cl=10e-12):
         mirror=model.Curve(np.array([-4.0, 4.0]) * sink / mirror_gm, np.array([-4.0, 4.0]) * sink),
         mirror_capacitance=mirror_gm / (2 * math.pi * FAST),
         second_stage=model.Surface.linear(gm=0.1, g=1e-9, v0=0.5, out0=0.0, sink0=0.0),
-        g1=1e-12, bias_gm_o1=0.0, bias_gm_out=0.0,
+        g1=1e-12, bias_gm_o1=0.0, bias_gm_out=0.0, tail_share=0.0,
         capacitance=np.diag([1e-14, 1e-14, 1e-13, 1e-13, 1e-13]),
         rz=1e-3, cc=cc, c_bank_o1=0.0, c_bank_out=0.0,
         rf=20e3, rg=20e3, cf=1e-16, c_divider_out=0.0, c_divider_inn=0.0,
@@ -125,7 +125,7 @@ def test_tail_capacitance_found_beside_the_pair_imbalance():
     tail = 1 / (1 + 1j * frequency / 120e6)
     change = -(9e-6 + 2j * math.pi * frequency * 0.35e-12)
     common = 2e-6 + change * (mirror - 1) * tail / 2
-    assert blocks.tail_capacitance(frequency, common, 120e6, 20e6) == pytest.approx(0.35e-12, rel=0.01)
+    assert blocks.tail_capacitance(frequency, common, 120e6, 20e6) == pytest.approx(0.35e-12, rel=0.01, abs=0)
 
 
 def test_tail_charge_slows_the_pair_that_it_feeds():
@@ -136,9 +136,78 @@ def test_tail_charge_slows_the_pair_that_it_feeds():
     assert sum(still) - sum(rising) == pytest.approx(1e-6)
 
 
+def test_tail_share_scales_the_pair():
+    parameters = model.Parameters(**{**integrator(sink=20e-6).__dict__, "tail_share": -5.0})
+    circuit = model.Circuit(parameters)
+    rest = sum(circuit.pair(0.0, 0.0, 1.0))
+    assert sum(circuit.pair(0.0, 0.0, 1.01)) / rest == pytest.approx(0.95)
+
+
+def bias_drive(frequency, change, low_value=3e-6):
+    mirror = 1 / (1 + 1j * frequency / 20e6)
+    tail = 1 / (1 + 1j * frequency / 120e6)
+    return low_value + change * (mirror - 1) * tail / 2
+
+
+def test_tail_share_found_from_the_bias_drive_of_o1():
+    frequency = np.logspace(3, 9, 121)
+    share = blocks.tail_share(frequency, bias_drive(frequency, -0.5e-3), 120e6, 20e6, 60e-6)
+    assert share == pytest.approx(-0.5e-3 / 60e-6, rel=0.01)
+
+
+def test_tail_current_that_rises_with_vbp_fails():
+    frequency = np.logspace(3, 9, 121)
+    with pytest.raises(blocks.BlockError, match="rose"):
+        blocks.tail_share(frequency, bias_drive(frequency, 0.5e-3), 120e6, 20e6, 60e-6)
+
+
+def test_tail_share_without_its_band_fails():
+    frequency = np.logspace(3, 4.5, 31)
+    with pytest.raises(blocks.BlockError):
+        blocks.tail_share(frequency, bias_drive(frequency, -0.5e-3), 120e6, 20e6, 60e-6)
+
+
+def five_port(frequency, couplings, transfers):
+    """Y of a five-port: capacitances {(drawn, driven): F} and real transfers {(drawn, driven): S}."""
+    matrix = np.zeros((len(frequency), 5, 5), complex)
+    for (drawn, driven), farads in couplings.items():
+        matrix[:, drawn, driven] += 2j * math.pi * frequency * farads
+    for (drawn, driven), siemens in transfers.items():
+        matrix[:, drawn, driven] += siemens
+    return matrix
+
+
+def test_ota_capacitance_keeps_the_bias_under_the_gates():
+    frequency = np.logspace(3, 9, 121)
+    inp, inn, o1, out, vbp = range(5)
+    couplings = {(inn, inn): 0.7e-12, (inn, vbp): 0.37e-12, (inp, vbp): 0.36e-12, (o1, inn): 2e-12, (o1, vbp): 2.6e-12, (vbp, out): -13e-15}
+    matrix = blocks.ota_capacitance(frequency, five_port(frequency, couplings, {(o1, inn): -0.4e-3}))
+    assert matrix[inn, vbp] == pytest.approx(0.37e-12, rel=1e-6, abs=0)
+    assert matrix[inp, vbp] == pytest.approx(0.36e-12, rel=1e-6, abs=0)
+    assert matrix[vbp, out] == pytest.approx(-13e-15, rel=1e-6, abs=0)
+    assert matrix[inn, inn] == pytest.approx(0.7e-12, rel=1e-6, abs=0)
+    assert matrix[o1, inn] == 0.0 and matrix[o1, vbp] == 0.0
+
+
+def test_ota_capacitance_without_one_megahertz_fails():
+    frequency = np.logspace(3, 5, 41)
+    with pytest.raises(blocks.BlockError):
+        blocks.ota_capacitance(frequency, five_port(frequency, {(1, 4): 0.37e-12}, {}))
+
+
+def test_bias_under_the_gates_moves_inn_against_vbp():
+    # A current into vbp alone moves inn against it by the coupling over inn's own capacitance
+    capacitance = np.diag([1e-14, 1e-14, 1e-13, 1e-13, 1e-13])
+    capacitance[model.INN, model.VBP] = 0.4e-12
+    circuit = model.Circuit(model.Parameters(**{**integrator().__dict__, "capacitance": capacitance}))
+    rising = circuit.inverse @ np.array([0.0, 0.0, 0.0, 0.0, 1e-6])
+    total = model.node_capacitance(circuit.p)
+    assert rising[model.INN] / rising[model.VBP] == pytest.approx(-0.4e-12 / total[model.INN, model.INN], rel=1e-3)
+
+
 def test_capacitance_read_at_one_megahertz():
     frequency = np.logspace(3, 9, 121)
-    assert blocks.capacitance(frequency, 1e-6 + 2j * math.pi * frequency * 3e-12) == pytest.approx(3e-12)
+    assert blocks.capacitance(frequency, 1e-6 + 2j * math.pi * frequency * 3e-12) == pytest.approx(3e-12, rel=1e-6, abs=0)
 
 
 # The bench's comparison
@@ -199,8 +268,8 @@ def test_continued_instance_kept_whole():
 
 def test_capacitance_is_summed_on_both_ends():
     total = blocks.net_capacitance(["C1 a b 10f", "c2 a 0 2.5p", "R1 a b 1k", "C3 b 0 1e-15"])
-    assert total["a"] == pytest.approx(2.51e-12)
-    assert total["b"] == pytest.approx(11e-15)
+    assert total["a"] == pytest.approx(2.51e-12, rel=1e-6, abs=0)
+    assert total["b"] == pytest.approx(11e-15, rel=1e-6, abs=0)
 
 
 def wiring_setting(tmp_path, netlist):
@@ -211,10 +280,10 @@ def wiring_setting(tmp_path, netlist):
 
 def test_wiring_is_the_amplifier_less_its_blocks(tmp_path):
     wires = blocks.wiring(wiring_setting(tmp_path, CASES / "model_wiring.spice"))
-    assert wires["o1"] == pytest.approx(17e-15)
-    assert wires["out"] == pytest.approx(40e-15)
-    assert wires["vbp"] == pytest.approx(5e-15)
-    assert wires["inn"] == pytest.approx(8e-15)
+    assert wires["o1"] == pytest.approx(5e-15, rel=1e-6, abs=0)
+    assert wires["out"] == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert wires["vbp"] == pytest.approx(5e-15, rel=1e-6, abs=0)
+    assert wires["inn"] == pytest.approx(8e-15, rel=1e-6, abs=0)
     assert "tap" not in wires
 
 
@@ -231,6 +300,22 @@ def test_wiring_without_a_block_fails(tmp_path):
     netlist.write_text(text[:start] + text[end:])
     with pytest.raises(blocks.BlockError, match="botbuf_trim"):
         blocks.wiring(wiring_setting(tmp_path, netlist))
+
+
+def test_divider_is_loaded_by_the_trim_dac(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "model_wiring.spice").read_text().replace("C4 inn vss 8f", "C4 inn vss 8f\nC5 tap vss 10f"))
+    lines = blocks.divider_elements(wiring_setting(tmp_path, netlist), {"vbp_v": 1.3418, "out_v": 0.6, "inn_v": 0.3})
+    names = [line.split()[0].lower() for line in lines]
+    assert names[:3] == ["xfb", "xctrl", "xtrim"]
+    assert "vhold vbp 0 dc 1.3418" in lines
+    assert "cwire_tap tap 0 7e-15" in lines
+    assert "cwire_inn inn 0 8e-15" in lines
+
+
+def test_divider_without_the_bias_point_fails(tmp_path):
+    with pytest.raises(KeyError):
+        blocks.divider_elements(wiring_setting(tmp_path, CASES / "model_wiring.spice"), {"out_v": 0.6, "inn_v": 0.3})
 
 
 def test_missing_subcircuit_fails():
