@@ -57,92 +57,90 @@ The datasheet, `doc/datasheet.rst`, tells you how to use Botbuf and gives its el
 characteristics and main curves.
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made on a
-clean clone of commit 21f48fc. The amplifier (bias, OTA, compensation bank, trim DAC, decoder
+clean clone of commit 79a1dc6. The amplifier (bias, OTA, compensation bank, trim DAC, decoder
 and the wires between them) is simulated from its extraction as one cell, and the divider from
 its own, both by Magic with capacitance only, so no row runs on a schematic. Every row of the
 specification runs at trim code 0, the untrimmed part. The offset is the sigma of 30 fixed-seed
 mismatch samples at tt. The noise row is a stretch goal, printed and not binding, and it is met
 at every corner. model_agreement compares the behavioural model, fitted to block runs of the
 extracted blocks at each corner, with the transistors' settling time. The logic and flow rows
-judge the decoder's RTL and its routed layout, which have no process corner. Every row is met
-except model_agreement at ff_hot, which stands in `signoff/pending` with the macro's area.
+judge the decoder's RTL and its routed layout, which have no process corner. Every row is met,
+and `signoff/pending` is empty.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | <= 1 % | 0.0600 |  |  |  |  | met, extracted |
-| function | <= 1 % | 0.0600 | 0.0846 | 0.0545 | 0.0513 | 0.1512 | met, extracted |
+| function_typical | <= 1 % | 0.0597 |  |  |  |  | met, extracted |
+| function | <= 1 % | 0.0597 | 0.0846 | 0.0544 | 0.0513 | 0.1511 | met, extracted |
 | open_loop_gain | >= 60 dB | 67.90 | 66.15 | 68.10 | 67.47 | 69.96 | met, extracted |
-| phase_margin_fast | >= 50 deg | 70.68 | 73.38 | 73.20 | 67.64 | 66.22 | met, extracted |
-| phase_margin_quiet | >= 50 deg | 85.04 | 84.32 | 87.11 | 82.37 | 84.09 | met, extracted |
-| settling_rise | <= 400 ns | 103.8 | 150.5 | 124.4 | 111.4 | 104.0 | met, extracted |
-| settling_fall | <= 400 ns | 110.4 | 142.0 | 130.9 | 84.27 | 107.7 | met, extracted |
+| phase_margin_fast | >= 50 deg | 70.65 | 73.36 | 73.17 | 67.61 | 66.19 | met, extracted |
+| phase_margin_quiet | >= 50 deg | 85.03 | 84.31 | 87.11 | 82.35 | 84.08 | met, extracted |
+| settling_rise | <= 400 ns | 103.6 | 149.9 | 124.0 | 110.9 | 103.5 | met, extracted |
+| settling_fall | <= 400 ns | 110.3 | 142.1 | 130.9 | 84.19 | 107.2 | met, extracted |
 | startup | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, extracted |
-| offset_sigma | <= 3 mV | 1.146 |  |  |  |  | met, extracted |
-| psrr | >= 45 dB | 66.61 | 65.09 | 64.98 | 68.50 | 68.32 | met, extracted |
+| offset_sigma | <= 3 mV | 0.815 |  |  |  |  | met, extracted |
+| psrr | >= 45 dB | 66.63 | 65.11 | 65.00 | 68.52 | 68.34 | met, extracted |
 | supply_current | <= 500 uA | 284.4 |  |  |  |  | met, extracted |
 | noise | <= 25 nV/rtHz | 18.99 | 17.28 | 22.44 | 15.22 | 19.74 | met, extracted (stretch) |
-| model_agreement | <= 15 % | 2.665 | 1.157 | 3.864 | 1.321 | 22.49 | missed at ff_hot, open |
+| model_agreement | <= 15 % | 2.822 | 1.569 | 4.541 | 1.425 | 1.757 | met, model against extracted |
 | logic_bench | <= 0 | 0 |  |  |  |  | met, RTL |
 | flow_setup_slack | >= 0 ns | 5.05 |  |  |  |  | met, routed layout |
-| flow_hold_slack | >= 0 ns | 1.116 |  |  |  |  | met, routed layout |
+| flow_hold_slack | >= 0 ns | 1.115 |  |  |  |  | met, routed layout |
 | flow_violations | <= 0 | 0 |  |  |  |  | met, routed layout |
 
 The start-up row reads 0 us because the bias settles before the 10 us ramp ends. The supply at
 which v(nr) first comes within 1% of its final value, printed as entry_vdd by the same run, is
-1.730 V at tt, 1.645 V at ss_cold, 1.625 V at ss_hot, 1.837 V at ff_cold and 1.818 V at
-ff_hot. The trim DAC draws about 10 uA at every code. The offset sigma moved from 0.87 to
-1.15 mV on the drawn macro, because extraction renumbers every device and so gives each its own
-fixed-seed draw.
+1.733 V at tt, 1.648 V at ss_cold, 1.628 V at ss_hot, 1.840 V at ff_cold and 1.821 V at
+ff_hot. The trim DAC draws about 10 uA at every code. The offset sigma reads 0.81 mV on this macro,
+against 1.15 mV on its first drawing and 0.87 mV before the macro was drawn, because each new
+extraction numbers the devices anew and so gives each its own fixed-seed draw.
 
-model_agreement misses at ff_hot on the falling step, 83.5 ns in the model against 107.7 ns in
-the transistors. The transistors' 0.1% time jumps by about 25 ns where the step's late ringing
-touches the band's edge, and the model puts that ringing 20 to 35% lower than the extracted
-macro does. The lead capacitor was swept from 0.50 to 0.59 pF, and every value leaves one corner
-on opposite sides of the jump (design notes, "Settling on the band's edge after extraction";
-`doc/records/model_agreement_6.txt`). The locked limits name the row's earlier records as out
-of reach.
+model_agreement holds at every corner, the worst 4.54% at ss_hot. The transistors' 0.1% time
+jumps by about 25 ns where the step's late ringing touches the band's edge, which the falling
+steps at ff_cold and ff_hot do. The model follows that ringing because its block runs carry the
+trim DAC's load on tap, vbp's coupling under the pair's gates and the tail's own share of the
+bias (design notes, "Late ringing short in the model"; `doc/records/model_agreement_7.txt`).
 
 The project adds rows of its own in the same run. Two hold under 16 fixed-seed mismatch
 samples, every sample passing: startup_mismatch at ss_cold and ff_hot (0 us in every sample)
-and phase_margin_fast_mismatch at ff_hot (65.88 to 66.83 deg). Two hold the recovery after a
+and phase_margin_fast_mismatch at ff_hot (65.13 to 67.10 deg). Two hold the recovery after a
 change of mode at out = 1.1 V, where the empty Cc2 kicks the first stage hardest:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_quiet | <= 2 us | 0.350 | 0.571 | 0.410 | 0.287 | 0.197 | met, extracted |
-| mode_change_to_fast | <= 2 us | 0.066 | 0.081 | 0.088 | 0.062 | 0.077 | met, extracted |
+| mode_change_to_quiet | <= 2 us | 0.349 | 0.570 | 0.409 | 0.286 | 0.196 | met, extracted |
+| mode_change_to_fast | <= 2 us | 0.066 | 0.081 | 0.089 | 0.064 | 0.077 | met, extracted |
 
 The power-down rows take the mean supply current over the last 3 us of a 14 us power-down,
 and time the wake-up from the release to the bias within 1% and out within 0.1% of their
-final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (1.12 to 1.25 us) and at
-ff_hot (0.65 to 0.70 us), and wake_after_ramp releases a power-down held through the supply
+final values. wake_mismatch holds 16 fixed-seed samples at ss_cold (1.10 to 1.25 us) and at
+ff_hot (0.64 to 0.71 us), and wake_after_ramp releases a power-down held through the supply
 ramp. Each full-scale figure is the worse of codes -63 and +63.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | pd_supply_typical | <= 1 uA | 0.0022 |  |  |  |  | met, extracted |
 | pd_supply | <= 10 uA | 0.0022 | 0.0012 | 0.0063 | 0.0013 | 0.273 | met, extracted |
-| wake_fast | <= 5 us | 0.86 | 1.19 | 1.15 | 0.62 | 0.68 | met, extracted |
-| wake_quiet | <= 5 us | 0.98 | 1.58 | 1.31 | 0.72 | 0.69 | met, extracted |
-| wake_mismatch | <= 5 us |  | 1.25 |  |  | 0.70 | met, extracted |
-| wake_after_ramp | <= 5 us | 0.86 | 1.19 | 1.15 | 0.62 | 0.68 | met, extracted |
-| wake_fast_trim_full_scale | <= 5 us | 1.70 | 2.27 | 2.07 | 1.39 | 1.31 | met, extracted |
-| wake_quiet_trim_full_scale | <= 5 us | 1.73 | 2.31 | 2.12 | 1.41 | 1.33 | met, extracted |
+| wake_fast | <= 5 us | 0.86 | 1.18 | 1.15 | 0.62 | 0.68 | met, extracted |
+| wake_quiet | <= 5 us | 0.98 | 1.57 | 1.31 | 0.71 | 0.69 | met, extracted |
+| wake_mismatch | <= 5 us |  | 1.25 |  |  | 0.71 | met, extracted |
+| wake_after_ramp | <= 5 us | 0.86 | 1.18 | 1.15 | 0.62 | 0.68 | met, extracted |
+| wake_fast_trim_full_scale | <= 5 us | 1.70 | 2.26 | 2.07 | 1.39 | 1.31 | met, extracted |
+| wake_quiet_trim_full_scale | <= 5 us | 1.73 | 2.30 | 2.12 | 1.41 | 1.33 | met, extracted |
 
 The trim rows sweep every code at each corner at nominal matching, and search 16 fixed-seed
-mismatch samples at tt, every sample passing. The search found codes from -22 to +25 for
-untrimmed offsets from +2.32 to -2.61 mV.
+mismatch samples at tt, every sample passing. The search found codes from -9 to +22 for
+untrimmed offsets from +0.95 to -2.22 mV.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | trim_lsb | <= 0.2 mV | 0.107 | 0.101 | 0.104 | 0.108 | 0.112 | met, extracted |
 | trim_range | >= 5 mV | 6.50 | 6.16 | 6.36 | 6.59 | 6.87 | met, extracted |
-| trim_step_min | >= 0.5 LSB | 0.986 | 0.957 | 0.983 | 0.978 | 0.989 | met, extracted |
-| trim_step_max | <= 2 LSB | 1.029 | 1.028 | 1.030 | 1.027 | 1.027 | met, extracted |
-| trim_residual | <= 0.2 mV | 0.050 (worst of 16) |  |  |  |  | met, extracted |
-| trim_residual_temp | <= 0.5 mV | 0.191 (worst of 16) |  |  |  |  | met, extracted |
-| trim_quiet | <= 0.3 mV | 0.236 (worst of 16) |  |  |  |  | met, extracted |
-| trimmed_function | <= 1 % | 0.138 (worst of 16) |  |  |  |  | met, extracted |
+| trim_step_min | >= 0.5 LSB | 0.986 | 0.958 | 0.983 | 0.978 | 0.989 | met, extracted |
+| trim_step_max | <= 2 LSB | 1.029 | 1.030 | 1.030 | 1.027 | 1.027 | met, extracted |
+| trim_residual | <= 0.2 mV | 0.047 (worst of 16) |  |  |  |  | met, extracted |
+| trim_residual_temp | <= 0.5 mV | 0.149 (worst of 16) |  |  |  |  | met, extracted |
+| trim_quiet | <= 0.3 mV | 0.244 (worst of 16) |  |  |  |  | met, extracted |
+| trimmed_function | <= 1 % | 0.127 (worst of 16) |  |  |  |  | met, extracted |
 
 The sweep's rows run at nominal matching. A sweep of every code on 16 fixed-seed mismatch
 samples at tt, run by hand on the same tree with `signoff sim signoff/botbuf.toml trim_sweep
@@ -155,13 +153,13 @@ worse of the two codes.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | open_loop_gain_trim_full_scale | >= 60 dB | 67.66 | 65.71 | 67.85 | 67.18 | 69.81 | met, extracted |
-| phase_margin_fast_trim_full_scale | >= 50 deg | 70.02 | 72.82 | 72.67 | 66.92 | 65.44 | met, extracted |
-| phase_margin_quiet_trim_full_scale | >= 50 deg | 84.42 | 83.30 | 86.55 | 81.64 | 83.49 | met, extracted |
-| psrr_trim_full_scale | >= 45 dB | 55.73 | 53.84 | 55.27 | 55.86 | 56.95 | met, extracted |
+| phase_margin_fast_trim_full_scale | >= 50 deg | 69.99 | 72.79 | 72.65 | 66.87 | 65.40 | met, extracted |
+| phase_margin_quiet_trim_full_scale | >= 50 deg | 84.44 | 83.31 | 86.56 | 81.65 | 83.46 | met, extracted |
+| psrr_trim_full_scale | >= 45 dB | 55.74 | 53.85 | 55.28 | 55.87 | 56.95 | met, extracted |
 | supply_trim_full_scale | -10 to 10 uA | -0.36 | -0.33 | -0.35 | -0.41 | -0.43 | met, extracted |
 | startup_trim_full_scale | <= 10 us | 0 | 0 | 0 | 0 | 0 | met, extracted |
-| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.358 | 0.583 | 0.426 | 0.293 | 0.208 | met, extracted |
-| mode_change_to_fast_trim_full_scale | <= 2 us | 0.066 | 0.080 | 0.088 | 0.072 | 0.082 | met, extracted |
+| mode_change_to_quiet_trim_full_scale | <= 2 us | 0.358 | 0.583 | 0.426 | 0.292 | 0.207 | met, extracted |
+| mode_change_to_fast_trim_full_scale | <= 2 us | 0.066 | 0.081 | 0.088 | 0.072 | 0.082 | met, extracted |
 | noise_trim_full_scale | <= 25 nV/rtHz |  |  | 22.75 |  |  | met, extracted (stretch) |
 
 The supply row gives the change from code 0 that is largest in size. `signoff/botbuf_crossings.toml`
@@ -170,17 +168,16 @@ holds the binding rows at three crossing corners, with the amplifier and the div
 | Row | Limit | fs_hot | ff_lowv_hot | ss_lowrc_cold |
 |---|---|---|---|---|
 | open_loop_gain | >= 60 dB | 64.43 | 69.65 | 67.72 |
-| phase_margin_fast | >= 50 deg | 69.78 | 65.63 | 65.94 |
-| phase_margin_quiet | >= 50 deg | 87.01 | 83.31 | 80.67 |
-| settling_rise | <= 400 ns | 100.6 | 111.2 | 125.3 |
-| settling_fall | <= 400 ns | 110.3 | 114.2 | 115.4 |
+| phase_margin_fast | >= 50 deg | 69.75 | 65.60 | 65.91 |
+| phase_margin_quiet | >= 50 deg | 87.00 | 83.30 | 80.66 |
+| settling_rise | <= 400 ns | 100.3 | 110.8 | 124.8 |
+| settling_fall | <= 400 ns | 110.3 | 113.8 | 115.1 |
 | startup | <= 10 us | 0 | 0 | 0 |
 
-The verdict of that run is SIGNOFF PASS for the crossing configuration and for the block
-configurations of the OTA, the bias, the bank, the divider, the trim DAC and the decoder, and
-SIGNOFF OPEN for `signoff/botbuf.toml` (model_agreement) and `signoff/botbuf_macro.toml` (the
-area budget), each with nothing failed outside `signoff/pending`. The whole of `.ci/run` took
-22 minutes on 8 cores. The other crossing corners are run on the schematic outside CI, and
+The verdict of that run is SIGNOFF PASS for every configuration: `signoff/botbuf.toml` with its
+five faults caught, the crossing configuration, the block configurations of the OTA, the bias,
+the bank, the divider, the trim DAC and the decoder, and `signoff/botbuf_macro.toml` with the
+area budget met. The whole of `.ci/run` took 20 minutes on 8 cores. The other crossing corners are run on the schematic outside CI, and
 their last results, from before the macro was drawn, are in `doc/crossings.txt`.
 
 ## Layout
