@@ -144,8 +144,8 @@ untrimmed offsets from +0.95 to -2.22 mV.
 
 The sweep's rows run at nominal matching. A sweep of every code on 16 fixed-seed mismatch
 samples at tt, run by hand on the same tree with `signoff sim signoff/botbuf.toml trim_sweep
---corner tt --samples 16`, held every limit in every sample: largest step 0.109 to 0.154 mV,
-full-scale shift 6.38 to 6.85 mV, and steps of 0.642 to 1.495 LSB.
+--corner tt --samples 16`, held every limit in every sample: largest step 0.110 to 0.141 mV,
+full-scale shift 6.22 to 6.77 mV, and steps of 0.521 to 1.386 LSB.
 
 At both full-scale codes, -63 and +63, the binding rows hold at every corner. Each figure is the
 worse of the two codes.
