@@ -73,7 +73,8 @@ mode1  mode0  Mode                        Compensation      Tail current  Second
 1      1      reserved, decoded as quiet  9 pF              100 uA        100 uA
 =====  =====  ==========================  ================  ============  ======================
 
-Use fast mode for conversion. Quiet mode has a lower crossover (4.53 against 8.49 MHz at tt)
+Use fast mode for conversion. Quiet mode has a lower crossover (4.54 against 8.51 MHz at tt,
+from the loopgain bench runs of ``make plots`` on the tree of commit 202f865, extracted macro)
 and a larger phase margin. It draws 100 uA less in the second stage and 40 uA more in the
 tail, which lowers the input noise, so it draws about 60 uA less in total. Power-down turns every
 current off between frames, and is described in its own section below.
@@ -89,7 +90,7 @@ Integration
 
 Supply
    Supply Botbuf from 1.7 to 1.9 V. The fast-mode supply current is 284.4 uA at tt, divider
-   and trim DAC included (supply bench, extracted macro, in the sign-off run of commit 21f48fc). The
+   and trim DAC included (supply bench, extracted macro, in the sign-off run of commit 79a1dc6). The
    reference starts from the supply itself, so you need no enable or start-up pulse. The
    start-up figures below are for a ramp from 0 V in 10 us. Power-down (code 10) draws
    nanoamperes and wakes within 2.4 us, as described below.
@@ -117,25 +118,25 @@ Mode and trim pins
 
 Settling
    In fast mode a 0.25 V input step that moves out from 0.6 to 1.1 V, or back, settles to
-   0.1% of its final value within 150.5 ns at every corner. The time is measured from the
+   0.1% of its final value within 149.9 ns at every corner. The time is measured from the
    input edge's midpoint (settle bench, extracted macro, in the sign-off run of commit
-   21f48fc).
+   79a1dc6).
 
    =========  ===========  ===========
    Corner     Rise (ns)    Fall (ns)
    =========  ===========  ===========
-   tt         103.8        110.4
-   ss_cold    150.5        142.0
-   ss_hot     124.4        130.9
-   ff_cold    111.4        84.3
-   ff_hot     104.0        107.7
+   tt         103.6        110.3
+   ss_cold    149.9        142.1
+   ss_hot     124.0        130.9
+   ff_cold    110.9        84.2
+   ff_hot     103.5        107.2
    =========  ===========  ===========
 
 Start-up
    The bias reference reaches its final state before the 10 us supply ramp ends, at every
-   corner. v(nr) comes within 1% of its final value at a supply of 1.625 V (ss_hot) to
-   1.837 V (ff_cold), below the final supply of each corner (startup bench, extracted macro,
-   in the sign-off run of commit 21f48fc).
+   corner. v(nr) comes within 1% of its final value at a supply of 1.628 V (ss_hot) to
+   1.840 V (ff_cold), below the final supply of each corner (startup bench, extracted macro,
+   in the sign-off run of commit 79a1dc6).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistor and capacitor
 values), ss_hot (ss, 1.7 V, 85 C, high), ff_cold (ff, 1.9 V, -40 C, low) and ff_hot (ff,
@@ -154,14 +155,14 @@ millivolts.
 The mode_change bench holds inp at 0.55 V (out = 1.1 V), switches mode0 from 0 to vdd at
 1 us and back at 6 us, and measures each recovery from the mode edge's midpoint to the last
 exit of out from 0.1% of its final value. The figures come from the sign-off run of commit
-21f48fc, with the amplifier and the divider extracted.
+79a1dc6, with the amplifier and the divider extracted.
 
 =========  ====================  =====================  ==================  ===================
 Corner     Fast to quiet (us)    Quiet to fast (us)     Kick to quiet (mV)  Kick to fast (mV)
 =========  ====================  =====================  ==================  ===================
-tt         0.350                 0.066                  363                 45
-ss_cold    0.571                 0.081                  302                 30
-ff_hot     0.197                 0.077                  404                 64
+tt         0.349                 0.066                  364                 46
+ss_cold    0.570                 0.081                  302                 30
+ff_hot     0.196                 0.077                  404                 65
 =========  ====================  =====================  ==================  ===================
 
 Allow at least 0.6 us after a change to quiet mode, and 0.1 us after a change to fast mode,
@@ -175,7 +176,7 @@ specification fixes, and the PMOS pair. Quiet mode joins four more units to the 
 raises the pair's gm and lowers both the pair's and the mirror's noise referred to the input.
 The noise row is taken at 100 kHz in quiet mode, and the noise bench refers each part's
 output noise to the input by the gain. The table gives the parts in nV/rtHz at code 0 (noise
-bench, extracted macro, in the sign-off run of commit 21f48fc). The parts add in power.
+bench, extracted macro, in the sign-off run of commit 79a1dc6). The parts add in power.
 
 ==================  ============  ============
 Part                tt            ss_hot
@@ -194,11 +195,11 @@ reads 22.72 and 22.75. The bias block's noise then reaches tap through the DAC t
 "everything else" rises to about 1.6 nV/rtHz.
 
 The integrated output noise from 1 kHz to 1 GHz is an estimate from the same .noise run,
-to compare with the ADC's LSB. It reads 108.8 uV rms at tt and 112.9 uV rms at ss_hot in
-quiet mode, and 166.2 and 171.5 uV rms in fast mode, whose wider bandwidth lets more of the
+to compare with the ADC's LSB. It reads 108.9 uV rms at tt and 113.0 uV rms at ss_hot in
+quiet mode, and 166.5 and 171.8 uV rms in fast mode, whose wider bandwidth lets more of the
 divider's and the amplifier's noise through. Fast mode's spot noise at 100 kHz is 20.7 nV/rtHz
 at tt and 24.5 at ss_hot, because its tail is smaller (noise bench runs of ``make plots`` on the
-tree of commit 21f48fc, extracted macro).
+tree of commit 202f865, extracted macro).
 
 .. figure:: plots/noise.png
 
@@ -225,7 +226,7 @@ values.
 The wake bench runs the buffer with inp at 0.55 V (out = 1.1 V) in the other mode, enters
 power-down at 1 us, and releases it at 15 us into the mode under test. It takes the
 power-down current as the mean from 12 to 15 us. The figures come from the sign-off run of
-commit 21f48fc, with the amplifier and the divider extracted. Each wake-up figure at a
+commit 79a1dc6, with the amplifier and the divider extracted. Each wake-up figure at a
 full-scale code is the worse of -63 and +63.
 
 .. list-table::
@@ -245,10 +246,10 @@ full-scale code is the worse of -63 and +63.
      - 1.73
    * - ss_cold
      - 1.2
-     - 1.19
-     - 1.58
-     - 2.27
-     - 2.31
+     - 1.18
+     - 1.57
+     - 2.26
+     - 2.30
    * - ss_hot
      - 6.3
      - 1.15
@@ -258,7 +259,7 @@ full-scale code is the worse of -63 and +63.
    * - ff_cold
      - 1.3
      - 0.62
-     - 0.72
+     - 0.71
      - 1.39
      - 1.41
    * - ff_hot
@@ -270,8 +271,8 @@ full-scale code is the worse of -63 and +63.
 
 At ff_hot the current is the decoder's and the devices' leakage. A power-down held from a
 supply ramp and released 5 us after the ramp's end wakes as fast as one entered from a running
-part (1.19 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
-ff_hot woke into fast mode within 1.12 to 1.25 us and 0.65 to 0.70 us.
+part (1.18 us at ss_cold into fast mode). With device mismatch, 16 samples each at ss_cold and
+ff_hot woke into fast mode within 1.10 to 1.25 us and 0.64 to 0.71 us.
 
 Allow 2.5 us after the release before you take a sample, at any trim code. The project's
 function bench samples 5 us after the release, and out reads 0.08 mV (ff_cold) to 6.7 mV
@@ -302,7 +303,7 @@ temperature, and the trim_residual_temp row holds its drift together with the of
 
 The table gives the sweep of every code at nominal matching, fast mode and inp = 0.425 V
 (trim_sweep bench, the amplifier and the divider extracted, in the sign-off run of commit
-21f48fc).
+79a1dc6).
 
 =========  =================  =================  ===================  ==============
 Corner     Average LSB (mV)   Largest step (mV)  Full-scale shift     Steps (LSB)
@@ -316,7 +317,7 @@ ff_hot     0.109              0.112              6.87                 0.99 to 1.
 =========  =================  =================  ===================  ==============
 
 The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
-untrimmed offset sigma is 1.15 mV, so the range covers about 5 sigma at every corner.
+untrimmed offset sigma is 0.81 mV, so the range covers about 7.5 sigma at every corner.
 
 Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
 
@@ -332,16 +333,16 @@ Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench 
 Never treat trim6 as a magnitude bit. At magnitude 0 it changes nothing, so a search that
 keeps it unless the offset crosses zero always keeps it.
 
-On 16 mismatch samples at tt, the offsets at 27 C ranged from -2.61 to +2.32 mV untrimmed, and
-the search left at most 0.050 mV. With the code held, the residual reads at most 0.191 mV at
--40 or 85 C, and at most 0.236 mV in quiet mode, because quiet mode has a systematic offset of
+On 16 mismatch samples at tt, the offsets at 27 C ranged from -2.22 to +0.95 mV untrimmed, and
+the search left at most 0.047 mV. With the code held, the residual reads at most 0.149 mV at
+-40 or 85 C, and at most 0.244 mV in quiet mode, because quiet mode has a systematic offset of
 its own (its larger tail and its single M6 half set o1 a few millivolts from d1). The function
-sequence from a supply ramp reads at most 0.138% at each sample's code. The untrimmed offsets
-move by +0.06 to +0.13 mV from 27 to -40 C and by -0.08 to -0.11 mV from 27 to 85 C, the same
-way for every sample (trim bench, extracted macro, in the sign-off run of commit 21f48fc).
+sequence from a supply ramp reads at most 0.127% at each sample's code. The untrimmed offsets
+move by +0.08 to +0.13 mV from 27 to -40 C and by -0.08 to -0.11 mV from 27 to 85 C, the same
+way for every sample (trim bench, extracted macro, in the sign-off run of commit 79a1dc6).
 
 A full-scale code costs almost nothing elsewhere: the open-loop gain stays within 0.5 dB of
-code 0, both phase margins within 1.1 degrees, the supply current within 0.5 uA and the
+code 0, both phase margins within 1.0 degree, the supply current within 0.5 uA and the
 start-up, mode-change and wake-up times within their rows. PSRR falls from 65 to 69 dB to 54
 to 57 dB at 10 kHz, because the DAC's current moves with the supply by about 10% a volt. A
 full-scale code adds about 1 us to the wake-up from power-down, because out waits for the
@@ -356,7 +357,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the ``signoff run`` of ``signoff/botbuf.toml`` that ``.ci/run``
-made on a clean clone of commit 21f48fc. The amplifier, with its bias, OTA, compensation bank,
+made on a clean clone of commit 79a1dc6. The amplifier, with its bias, OTA, compensation bank,
 trim DAC, decoder and wiring, is simulated from its extraction as one cell and the divider from
 its own (Magic, capacitance only). Every figure is taken at trim code 0 unless the
 condition names a trim. Each figure is the worst over the corners named under
@@ -384,27 +385,27 @@ Integration, unless the condition names one corner.
    * - Phase margin, fast mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 66.22 deg
+     - 66.19 deg
      - ff_hot
    * - Phase margin, fast mode, mismatch
      - 16 samples
      - 50 deg
-     - 65.88 deg
+     - 65.13 deg
      - ff_hot
    * - Phase margin, quiet mode
      - 10 pF, closed-loop probe
      - 50 deg
-     - 82.37 deg
+     - 82.35 deg
      - ff_cold
    * - Settling to 0.1%, rising
      - 0.25 V input step, out 0.6 to 1.1 V, fast mode
      - 400 ns
-     - 150.5 ns
+     - 149.9 ns
      - ss_cold
    * - Settling to 0.1%, falling
      - out 1.1 to 0.6 V, fast mode
      - 400 ns
-     - 142.0 ns
+     - 142.1 ns
      - ss_cold
    * - Bias start-up
      - to 99% after a 10 us supply ramp from 0 V, also 16 mismatch samples at ss_cold and
@@ -415,12 +416,12 @@ Integration, unless the condition names one corner.
    * - Input offset, sigma
      - untrimmed, 30 mismatch samples
      - 3 mV
-     - 1.15 mV
+     - 0.81 mV
      - tt
    * - PSRR, vdd to out
      - 10 kHz, fast mode
      - 45 dB
-     - 64.98 dB
+     - 65.00 dB
      - ss_hot
    * - Supply current
      - fast mode, divider included
@@ -435,18 +436,18 @@ Integration, unless the condition names one corner.
    * - Recovery, fast to quiet
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.571 us
+     - 0.570 us
      - ss_cold
    * - Recovery, quiet to fast
      - out = 1.1 V, to 0.1%
      - 2 us
-     - 0.088 us
+     - 0.089 us
      - ss_hot
    * - Model against transistors
      - 0.1% settling time, worse edge
      - 15 %
-     - 22.49 %, not met
-     - ff_hot
+     - 4.54 %
+     - ss_hot
    * - Trim step
      - largest step of a sweep of every code
      - 0.2 mV
@@ -460,27 +461,27 @@ Integration, unless the condition names one corner.
    * - Trim steps in LSB
      - each step in the sweep's average LSB
      - 0.5 to 2
-     - 0.957 to 1.030
+     - 0.958 to 1.030
      - ss_cold
    * - Trim residual, 27 C
      - 16 mismatch samples, each at its own code, inp = 0.425 V
      - 0.2 mV
-     - 0.050 mV
+     - 0.047 mV
      - tt
    * - Trim residual, -40 and 85 C
      - the same codes held
      - 0.5 mV
-     - 0.191 mV
+     - 0.149 mV
      - tt
    * - Trim residual, quiet mode
      - the same codes in quiet mode
      - 0.3 mV
-     - 0.236 mV
+     - 0.244 mV
      - tt
    * - Gain error, trimmed
      - function sequence from a supply ramp, each sample at its own code
      - 1 %
-     - 0.138 %
+     - 0.127 %
      - tt
    * - Open-loop gain, full-scale trim
      - codes -63 and +63, as above
@@ -490,12 +491,12 @@ Integration, unless the condition names one corner.
    * - Phase margins, full-scale trim
      - codes -63 and +63, fast and quiet mode
      - 50 deg
-     - 65.44 deg, 81.64 deg
+     - 65.40 deg, 81.65 deg
      - ff_hot, ff_cold
    * - PSRR, full-scale trim
      - codes -63 and +63
      - 45 dB
-     - 53.84 dB
+     - 53.85 dB
      - ss_cold
    * - Supply current change, full-scale trim
      - codes -63 and +63 against code 0
@@ -525,12 +526,12 @@ Integration, unless the condition names one corner.
    * - Wake-up into fast mode
      - from the release of code 10 to the bias within 1% and out within 0.1%
      - 5 us
-     - 1.19 us
+     - 1.18 us
      - ss_cold
    * - Wake-up into quiet mode
      - the same
      - 5 us
-     - 1.58 us
+     - 1.57 us
      - ss_cold
    * - Wake-up, mismatch
      - into fast mode, 16 samples at ss_cold and at ff_hot
@@ -540,18 +541,17 @@ Integration, unless the condition names one corner.
    * - Wake-up after a supply ramp
      - code 10 held through a 10 us ramp, released 5 us after it, into fast mode
      - 5 us
-     - 1.19 us
+     - 1.18 us
      - ss_cold
    * - Wake-up, full-scale trim
      - codes -63 and +63, into fast and quiet mode
      - 5 us
-     - 2.27 us, 2.31 us
+     - 2.26 us, 2.30 us
      - ss_cold
 
 The noise goal is met at every corner (15.22 to 22.44 nV/rtHz at code 0), and bias start-up
-at both full-scale trim codes is 0 us at every corner. The model's agreement is met at four
-corners (1.16 to 3.86%) and missed at ff_hot, where the falling step's late ringing touches the
-0.1% band in the transistors and not in the model (see Behavioural model).
+at both full-scale trim codes is 0 us at every corner. The model's agreement is met at every
+corner (1.43 to 4.54%, see Behavioural model).
 
 The decoder is checked by its own testbench in Icarus, which finds no failure over all 512
 codes of the nine pins, every change of one pin and a start with floating pins. Routed through
@@ -564,15 +564,16 @@ Behavioural model
 
 ``botbuf/model.py`` models the buffer from its nodal equations: the pair splitting the tail
 current as its measured DC transfer says, the tail's pole and its charge, the mirror's diode
-node, the second stage's current against v(o1) and v(out), Rz and Cc, the divider with its
-lead capacitor, the load and the bias line. It gives the settling of a step with slewing, the loop
-gain, the DC transfer and so the gain error and offset, and the input noise as the sum of
-the pair's, the mirror's and the divider's white and 1/f parts. Every parameter is fitted at
-the corner from block simulations of the extracted blocks, with the capacitance that the
-amplifier's wiring adds on each of its nets, which the model bench of
-``signoff/botbuf.toml`` runs: one set for each edge of the fast mode, about the level where
-the step ends, and one for the quiet mode. The same run prints the model's figures beside the
-transistors', here from the sign-off run of commit 21f48fc:
+node, the second stage's current against v(o1) and v(out), Rz and Cc, the divider with its lead
+capacitor, the load and the bias line. It also carries the trim DAC's load on tap, vbp's
+coupling under the pair's gates and the tail's own share of the bias. It gives the settling of
+a step with slewing, the loop gain, the DC transfer and so the gain error and offset, and the
+input noise as the sum of the pair's, the mirror's and the divider's white and 1/f parts. Every
+parameter is fitted at the corner from block simulations of the extracted blocks, with the
+capacitance that the amplifier's wiring adds on each of its nets, which the model bench of
+``signoff/botbuf.toml`` runs: one set for each edge of the fast mode, about the level where the
+step ends, and one for the quiet mode. The same run prints the model's figures beside the
+transistors', here from the sign-off run of commit 79a1dc6:
 
 .. list-table::
    :header-rows: 1
@@ -584,29 +585,29 @@ transistors', here from the sign-off run of commit 21f48fc:
      - ff_cold
      - ff_hot
    * - Settling, rise, model / transistors (ns)
-     - 106.6 / 103.8
-     - 152.2 / 150.5
-     - 128.9 / 124.4
-     - 109.9 / 111.4
-     - 99.1 / 104.0
+     - 106.5 / 103.6
+     - 152.3 / 149.9
+     - 129.7 / 124.0
+     - 112.5 / 110.9
+     - 105.1 / 103.5
    * - Settling, fall, model / transistors (ns)
-     - 110.6 / 110.4
-     - 141.6 / 142.0
-     - 125.8 / 130.9
-     - 84.8 / 84.3
-     - 83.5 / 107.7
+     - 109.6 / 110.3
+     - 141.9 / 142.1
+     - 128.1 / 130.9
+     - 83.8 / 84.2
+     - 105.4 / 107.2
    * - Phase margin, fast mode, model / transistors (deg)
-     - 70.4 / 70.7
-     - 72.4 / 73.4
-     - 73.0 / 73.2
-     - 67.3 / 67.6
-     - 66.5 / 66.2
+     - 70.0 / 70.6
+     - 72.1 / 73.4
+     - 72.5 / 73.2
+     - 66.8 / 67.6
+     - 66.0 / 66.2
    * - Phase margin, quiet mode, model / transistors (deg)
-     - 85.7 / 85.0
-     - 84.7 / 84.3
-     - 87.7 / 87.1
-     - 83.1 / 82.4
-     - 85.1 / 84.1
+     - 85.4 / 85.0
+     - 84.4 / 84.3
+     - 87.4 / 87.1
+     - 82.7 / 82.4
+     - 84.7 / 84.1
    * - Gain error, model / transistors (%)
      - -0.070 / -0.062
      - -0.079 / -0.068
@@ -615,7 +616,7 @@ transistors', here from the sign-off run of commit 21f48fc:
      - -0.067 / -0.048
    * - Offset, model / transistors (mV)
      - 0.28 / 0.24
-     - 0.52 / 0.46
+     - 0.52 / 0.45
      - 0.30 / 0.26
      - 0.27 / 0.22
      - 0.06 / -0.05
@@ -626,10 +627,8 @@ transistors', here from the sign-off run of commit 21f48fc:
      - 15.19 / 15.22
      - 19.73 / 19.74
 
-The falling step at ff_hot is the one miss of model_agreement: the transistors' late ringing
-touches the 0.1% band and the model's stays under it, so their 0.1% times differ by 24 ns while
-the waveforms differ by a fraction of a millivolt. The model puts that ringing 20 to 35% lower
-than the extracted macro at every corner.
+model_agreement is met at every corner. Its worst figure is 4.54%, on the rising step at
+ss_hot.
 
 The offset here is the systematic one at nominal matching, taken as out = gain (inp +
 offset). At tt the model's noise splits into 11.5 nV/rtHz from the mirror, 12.9 from the
@@ -642,7 +641,7 @@ Typical curves
 --------------
 
 Every curve below was drawn by ``make plots`` from its own ``signoff sim`` runs of
-``signoff/botbuf.toml`` on the tree of commit 21f48fc, with the amplifier and the divider
+``signoff/botbuf.toml`` on the tree of commit 202f865, with the amplifier and the divider
 extracted from their layout.
 
 .. figure:: plots/step_response.png

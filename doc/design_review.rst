@@ -171,9 +171,12 @@ The model, the mode decoder's testbench and flow, and the datasheet added the ca
        by 21 to 84%, because the pair's input coupling, the bias line, the mirror's pace at
        low current and the tail's charge were missing.
      - Five-port OTA, vbp as a node, mirror diode node with its DC law, tail capacitance from
-       the common-mode drive (design notes, "Model"). Still missed at ss_hot (33%), where the
-       transistors' overshoot sits within 0.2 mV of the 0.1% band.
-     - row model_agreement at every corner (pending at ss_hot)
+       the common-mode drive (design notes, "Model"). That left a miss at ss_hot (33%), where
+       the transistors' overshoot sat within 0.2 mV of the 0.1% band, and later one at ff_hot
+       on the extracted macro. The trim DAC's load on tap, vbp's coupling under the pair's
+       gates and the tail's own share of the bias then closed it at every corner (design
+       notes, "Late ringing short in the model").
+     - row model_agreement at every corner
    * - M2
      - The plan states a recovery of about 0.5 us after a change of mode, and the function
        bench samples 2 us after each change, but no row held the recovery.
