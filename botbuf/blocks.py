@@ -320,8 +320,8 @@ def divider_elements(setting, point):
     elements = [line for line in subcircuit_body("botbuf") if re.match(r"(?i)xfb\s", line)]
 
     # Load tap as the amplifier does, with vbp held at rest to bias the DAC
-    # The DAC's output and the wiring on tap take some of the lead that Cf gives. Left out, the
-    # model's late ringing of the step came out 20 to 35% small.
+    # The DAC's output and the wiring on tap take some of the lead that Cf gives, and without them
+    # the model's late ringing of the step came out too small.
     elements += [line for line in subcircuit_body("botbuf_amp") if re.match(r"(?i)(xtrim|xctrl)\s", line)]
     elements.append(f"vhold vbp 0 dc {point['vbp_v']:.9g}")
     return elements + wiring_lines(setting, ["inn", "tap"])
