@@ -139,10 +139,3 @@ class Channel:
         x, y = self.point(pin.along, across)
         lower, upper = ("met2", "met3") if pin.layer == "met2" else ("met3", "met4")
         via_stack(cell, x, y, lower, upper)
-
-
-def riser(cell, x, y1, y2, width=0.6):
-    """A met4 riser between two points on one vertical, with a via down to met3 at each end."""
-    box(cell, "met4", x - width / 2, min(y1, y2) - 0.3, x + width / 2, max(y1, y2) + 0.3)
-    for y in (y1, y2):
-        via_stack(cell, x, y, "met3", "met4")
