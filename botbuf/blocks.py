@@ -444,6 +444,11 @@ def pair_poles(frequency, transfer, top=5e7):
     return tuple(float(math.exp(value)) for value in found.x)
 
 
+def tail_path(frequency, tail_pole, mirror_pole):
+    """How a change of the tail current reaches a held o1: (m(f) - 1) t(f) / 2, per ampere."""
+    return (1 / (1 + 1j * frequency / mirror_pole) - 1) / (1 + 1j * frequency / tail_pole) / 2
+
+
 def tail_capacitance(frequency, common, tail_pole, mirror_pole, low=1e5, top=3e7):
     """The tail's capacitance, from the current into a held o1 when both inputs move together.
 
@@ -456,7 +461,7 @@ def tail_capacitance(frequency, common, tail_pole, mirror_pole, low=1e5, top=3e7
     if band.sum() < 6:
         raise BlockError("too few AC points to fit the tail's capacitance")
     omega = 2 * math.pi * frequency[band]
-    shape = (1 / (1 + 1j * frequency[band] / mirror_pole) - 1) / (1 + 1j * frequency[band] / tail_pole) / 2
+    shape = tail_path(frequency[band], tail_pole, mirror_pole)
     columns = np.array([np.ones(band.sum()), -shape, -1j * omega * shape]).T
     rows = np.concatenate([columns.real, columns.imag])
     target = np.concatenate([common[band].real, common[band].imag])
@@ -477,7 +482,7 @@ def tail_share(frequency, bias_drive, tail_pole, mirror_pole, current, low=1e5, 
     band = (frequency >= low) & (frequency <= top)
     if band.sum() < 6:
         raise BlockError("too few AC points to fit the tail's share of the bias")
-    shape = (1 / (1 + 1j * frequency[band] / mirror_pole) - 1) / (1 + 1j * frequency[band] / tail_pole) / 2
+    shape = tail_path(frequency[band], tail_pole, mirror_pole)
     excess = bias_drive[band] - conductance(frequency, bias_drive)
     change = float(np.real(np.vdot(shape, excess)) / np.real(np.vdot(shape, shape)))
     if not change < 0:
