@@ -113,8 +113,8 @@ Macro
 
 Mode and trim pins
    Tie mode1, mode0 and trim6 to trim0 to vss or vdd, or drive them from static logic. The benches drive
-   them through 1 kohm with 1 ns edges. A change of mode disturbs the output for up to half
-   a microsecond (see below), so change the mode only between conversions.
+   them through 1 kohm with 1 ns edges. A change of mode disturbs the output for up to 0.6 us
+   (see below), so change the mode only between conversions.
 
 Settling
    In fast mode a 0.25 V input step that moves out from 0.6 to 1.1 V, or back, settles to
@@ -317,7 +317,8 @@ ff_hot     0.109              0.112              6.87                 0.99 to 1.
 =========  =================  =================  ===================  ==============
 
 The full-scale shift is the smaller of the shifts from code 0 to -63 and to +63. The
-untrimmed offset sigma is 0.81 mV, so the range covers about 7.5 sigma at every corner.
+untrimmed offset sigma reads 0.81 to 1.15 mV across the project's 30-sample draws, so the range
+covers more than 5 sigma at every corner.
 
 Find the code at 27 C in fast mode with the input at 0.425 V, as the trim bench does:
 
@@ -414,7 +415,7 @@ Integration, unless the condition names one corner.
      - 0 us
      - every corner
    * - Input offset, sigma
-     - untrimmed, 30 mismatch samples
+     - untrimmed, 30 mismatch samples; other 30-sample draws read up to 1.15 mV
      - 3 mV
      - 0.81 mV
      - tt

@@ -196,6 +196,11 @@ The model, the mode decoder's testbench and flow, and the datasheet added the ca
        model bench reads Cc = 1.05 pF and a crossover of 15.9 MHz instead of 3.11 pF and
        7.70 MHz.
      - row phase_margin_fast; fault cc1_one_unit
+   * - M5
+     - The datasheet gave 0.5 us for a mode change (0.570 us measured) and 7.5 sigma of trim
+       range from one low 0.81 mV offset draw.
+     - Now 0.6 us, and the 0.81 to 1.15 mV draws.
+     - no bench reads the text
 
 Review of the offset trim
 -------------------------
