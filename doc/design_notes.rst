@@ -732,7 +732,7 @@ the fs crossing at 85 C" and "Offset budget" above give the sizes of their time 
 Whole buffer drawn
 ------------------
 
-The notes below come from DRC and LVS in ``signoff run`` of each block's configuration and of
+Most notes below come from DRC and LVS in ``signoff run`` of each block's configuration and of
 ``signoff/botbuf_macro.toml``, run while the blocks and the top level were drawn.
 
 Bias mirror dummy on a drain
@@ -822,6 +822,15 @@ Notches between channel vias
 A 0.3 um met2 branch between two via landings of 0.37 um, 0.03 um apart, left notches that
 KLayout and Magic flagged as m2.2. Branches are now as wide as the via landings (0.37 um on
 met2, 0.5 um on met4), and trunks 0.5 um.
+
+Gate contacts at the ends of a poly pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rule licon.15 asks npc to enclose each poly contact by 0.1 um, and neither DRC deck
+in ``signoff run`` flags a miss of it. A transistor row's npc ended at the gate pad's ends,
+while the contacts may sit 0.08 um inside them. That happens when the contacts fill the pad,
+as on the OTA's row of thirty 8/1 units on vbp, whose two end contacts had 0.08 um. Each
+row's npc now reaches 0.02 um past the pad at both ends.
 
 Settling on the band's edge after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -181,7 +181,8 @@ def mos_row(cell, x, y, kind, w, l, gates, diffusions, buses, gate_buses, lvt=Fa
             raise ValueError("fingers with separate gate nets need l of at least 0.5 um for their contacts")
         spans = [(gx - l / 2, gx + l / 2) for gx in gate_x]
     gate_y = snap(pad_bottom + CONTACT / 2)
-    box(cell, "npc", spans[0][0], pad_bottom - 0.1, spans[-1][1], pad_top + 0.1)
+    # The cuts may sit 0.08 um inside the poly's ends; npc encloses each poly contact by 0.1 um (licon.15)
+    box(cell, "npc", spans[0][0] - 0.02, pad_bottom - 0.1, spans[-1][1] + 0.02, pad_top + 0.1)
     for (left, right), net in zip(spans, [gates[0]] if shared else gates):
         cuts(cell, "licon", left + 0.08, pad_bottom, right - 0.08, pad_top, CONTACT, CONTACT_PITCH)
         box(cell, "li", left, pad_bottom, right, pad_top)
